@@ -1,87 +1,94 @@
 .subckt tia_bias vdd vss iref vggl vcas nsink psrc pbleed nfol
 
 * REFERENCE
-xmref_1 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1 ; 4 x 5 um at L 1: 25 uA per finger from iref
-xmref_2 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
-xmref_3 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
-xmref_4 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
-xmnp_1 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1 ; copies iref into the pMOS reference
-xmnp_2 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
-xmnp_3 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
-xmnp_4 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
-xmpref_1 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 4 x 10 um at L 0.3: the 25 uA pMOS unit, short so its copies keep VDS at 1.08 V
-xmpref_2 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpref_3 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpref_4 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmiref_diode_1 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1 ; long, so the copies hold 25 uA a finger
+xmiref_diode_2 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmiref_diode_3 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmiref_diode_4 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmpref_sink_1 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1 ; copies iref into the pMOS reference
+xmpref_sink_2 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmpref_sink_3 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmpref_sink_4 pref iref vss vss sg13_lv_nmos w=5u l=1u ng=1
+xmpref_diode_1 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; short, so every pMOS copy keeps its VDS at 1.08 V
+xmpref_diode_2 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmpref_diode_3 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmpref_diode_4 pref pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 
 * VGGL
-xmpa_1 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 4 units, 100 uA into the vggl replica
-xmpa_2 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpa_3 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpa_4 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xm1r vggl vggl ina_rep vss sg13_lv_nmos w=5u l=0.25u ng=1 ; 5 um at 100 uA, denser than M1, so ina sits a little above ina_rep
-xrin ina_rep vss vss rppd w=2u l=26u ; about 3.4 kohm at 100 uA: input level near 0.34 V
+xmvggl_feed_1 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 100 uA into the input replica
+xmvggl_feed_2 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmvggl_feed_3 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmvggl_feed_4 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xminput_replica vggl vggl ina_replica vss sg13_lv_nmos w=5u l=0.25u ng=1 ; denser than M1, so ina sits a little above ina_replica
+xrinput_level ina_replica vss vss rppd w=2u l=18u ; input level near 0.32 V, low enough for M1 at ff_hot
+xmvggl_decap_1 vss vggl vss vss sg13_lv_nmos w=10u l=5u ng=1 ; holds the common-gate's gate at AC ground
+xmvggl_decap_2 vss vggl vss vss sg13_lv_nmos w=10u l=5u ng=1
 
 * NSINK
-xmpb_1 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 4 units, 100 uA per sink finger
-xmpb_2 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpb_3 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpb_4 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmbd nsink nsink vss vss sg13_lv_nmos w=10u l=1u ng=1 ; one MB1 finger as the sink diode
+xmnsink_feed_1 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 100 uA, one sink finger's current
+xmnsink_feed_2 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmnsink_feed_3 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmnsink_feed_4 nsink pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmnsink_diode nsink nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1 ; one MB1 finger
+xmnsink_decap_1 vss nsink vss vss sg13_lv_nmos w=10u l=5u ng=1 ; MB1's drain capacitance couples the inputs onto nsink
+xmnsink_decap_2 vss nsink vss vss sg13_lv_nmos w=10u l=5u ng=1
 
 * NFOL
-xmpc_1 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 6 units, 150 uA per follower sink finger
-xmpc_2 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpc_3 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpc_4 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpc_5 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpc_6 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmb3d nfol nfol vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ; one MB3 finger as its diode
+xmnfol_feed_1 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 100 uA, one follower-sink finger's current
+xmnfol_feed_2 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmnfol_feed_3 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmnfol_feed_4 nfol pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmnfol_diode nfol nfol vss vss sg13_lv_nmos w=10u l=0.35u ng=1 ; one MB3 finger
+xmnfol_decap_1 vss nfol vss vss sg13_lv_nmos w=10u l=5u ng=1 ; the outputs swing against MB3's drains
+xmnfol_decap_2 vss nfol vss vss sg13_lv_nmos w=10u l=5u ng=1
 
 * VCAS
-xmpd_1 vcas pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 4 units, 100 uA into the cascode replica
-xmpd_2 vcas pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpd_3 vcas pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpd_4 vcas pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xm2cr vcas vcas tail_rep vss sg13_lv_nmos w=3u l=0.13u ng=1 ; M2C replica at moderate inversion
-xrcas tail_rep vss vss rppd w=2u l=16u ; lifts vcas so M2 keeps its VDS at ff_cold
+xrvcas_feed vdd vcas vss rppd w=2u l=17u ; a resistor, so vcas follows the supply and M2 keeps its VDS at 1.32 V
+xmcascode_replica vcas vcas tail_level vss sg13_lv_nmos w=3u l=0.13u ng=1 ; M2C's density in moderate inversion
+xrtail_level tail_level vss vss rppd w=2u l=16u ; with the feed resistor, sets how far vcas follows the supply
+xmvcas_decap_1 vss vcas vss vss sg13_lv_nmos w=10u l=5u ng=1 ; the cascode gates have little capacitance of their own
+xmvcas_decap_2 vss vcas vss vss sg13_lv_nmos w=10u l=5u ng=1
 
 * PSRC
-xmpsd_1 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 2 of M1P's 16 fingers
-xmpsd_2 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmbp_1 psrc nsink vss vss sg13_lv_nmos w=10u l=1u ng=1 ; 2 of MB1's 16 fingers
-xmbp_2 psrc nsink vss vss sg13_lv_nmos w=10u l=1u ng=1
-xr1rep_1 vdd r1rep_1 vss rppd w=2u l=33u ; 2 in series: 8 times R1
-xr1rep_2 r1rep_1 x1_rep vss rppd w=2u l=33u
-xmpe_1 x1_rep pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 4 units, 100 uA fixed so the replica density barely follows vdd
-xmpe_2 x1_rep pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpe_3 x1_rep pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpe_4 x1_rep pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xm2ry x1_rep x1_rep vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M2's density at 160 uA, one fifteenth of M2
-xmny r1cur x1_rep vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; copies the replica diode current
-xmpf_1 r1cur pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 4 units, takes the fixed 100 uA back out
-xmpf_2 r1cur pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpf_3 r1cur pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmpf_4 r1cur pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmq r1cur r1cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; turns the R1 replica current around
-xmq2 psrc r1cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; subtracts it at psrc
+xmpsrc_diode_1 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 2 of M1P's 16 fingers
+xmpsrc_diode_2 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmpsrc_sink_1 psrc nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1 ; 2 of MB1's 16 fingers
+xmpsrc_sink_2 psrc nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1
+xrr1_replica_1 vdd r1_replica vss rppd w=2u l=26u ; about 8 times R1, trimmed so the outputs sit near 0.25 V at ff_cold
+xrr1_replica_2 r1_replica x1_level vss rppd w=2u l=26u
+xmx1_feed_1 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; fixed 100 uA, so the level diode's density barely follows vdd
+xmx1_feed_2 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_3 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_4 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_diode x1_level x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M2's density, so x1_level follows x1
+xmx1_copy r1_current x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_return_1 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; takes the fixed 100 uA back out
+xmx1_return_2 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_3 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_4 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr1_diode r1_current r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr1_copy psrc r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; subtracts the R1 replica current at psrc
+xmpsrc_decap_1 vdd psrc vdd vdd sg13_lv_pmos w=10u l=5u ng=1 ; to vdd, so the injection's VSG rides on the supply
+xmpsrc_decap_2 vdd psrc vdd vdd sg13_lv_pmos w=10u l=5u ng=1
 
 * PBLEED
-xmpbd_1 pbleed pbleed vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 2 of the bleed's 16 fingers
-xmpbd_2 pbleed pbleed vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmbq_1 pbleed nsink vss vss sg13_lv_nmos w=10u l=1u ng=1 ; 2 sink fingers, 200 uA
-xmbq_2 pbleed nsink vss vss sg13_lv_nmos w=10u l=1u ng=1
-xmo vdd vggl out_rep vss sg13_lv_nmos w=10u l=0.25u ng=1 ; out_rep one VGS below vggl at 300 uA
-xmos_1 out_rep nsink vss vss sg13_lv_nmos w=10u l=1u ng=1 ; 3 sink fingers, 300 uA
-xmos_2 out_rep nsink vss vss sg13_lv_nmos w=10u l=1u ng=1
-xmos_3 out_rep nsink vss vss sg13_lv_nmos w=10u l=1u ng=1
-xr2rep vdd x2_rep vss rppd w=2u l=23u ; 8 times R2
-xm3r x2_rep x2_rep out_rep vss sg13_lv_nmos w=8u l=0.3u ng=1 ; follower VGS replica
-xmnz r2cur x2_rep out_rep vss sg13_lv_nmos w=8u l=0.3u ng=1 ; copies the R2 replica current
-xmr_1 r2cur r2cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 3 x 10 um: low VSG leaves xmnz its VDS at 1.08 V
-xmr_2 r2cur r2cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmr_3 r2cur r2cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmr2_1 pbleed r2cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; matches xmr, subtracts at pbleed
-xmr2_2 pbleed r2cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmr2_3 pbleed r2cur vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmpbleed_diode_1 pbleed pbleed vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 2 of the bleed's 16 fingers
+xmpbleed_diode_2 pbleed pbleed vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmpbleed_sink_1 pbleed nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1 ; 200 uA
+xmpbleed_sink_2 pbleed nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1
+xmout_replica vdd vggl out_level vss sg13_lv_nmos w=10u l=0.25u ng=1 ; out_level sits one VGS under vggl
+xmout_sink_1 out_level nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1 ; 300 uA
+xmout_sink_2 out_level nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1
+xmout_sink_3 out_level nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1
+xrr2_replica vdd x2_level vss rppd w=2u l=23u ; 8 times R2
+xmfollower_replica x2_level x2_level out_level vss sg13_lv_nmos w=8u l=0.3u ng=1 ; follower VGS over the output level
+xmfollower_copy r2_current x2_level out_level vss sg13_lv_nmos w=8u l=0.3u ng=1
+xmr2_diode_1 r2_current r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; wide, so the low VSG leaves the copy its VDS at 1.08 V
+xmr2_diode_2 r2_current r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr2_diode_3 r2_current r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr2_copy_1 pbleed r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; subtracts the R2 replica current at pbleed
+xmr2_copy_2 pbleed r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr2_copy_3 pbleed r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmpbleed_decap_1 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1 ; to vdd, so the bleed's VSG rides on the supply
+xmpbleed_decap_2 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1
 .ends tia_bias
