@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/tia.toml
-BENCHES := ac noise loop offset yield power eye gain
+BENCHES := ac noise loop offset yield power headroom psrr eye gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := build/signoff/typical
 
-.PHONY: all typical tables sizing unit signoff pending test readme clean
+.PHONY: all typical tables sizing crossings offset300 unit signoff pending test readme clean
 
 all: typical
 
@@ -21,6 +21,17 @@ tables:
 
 sizing: tables
 	$(PYTHON) sizing/tia_sizing.py --tables build/gmid
+
+# RUNS OUTSIDE CI
+# Both end with the tool's own verdict or table; a missed row there is a finding
+# to record in doc/design_notes.rst, so their exit status is printed, not kept.
+crossings:
+	-signoff run signoff/crossings/tia_crossings.toml --out build/crossings
+	@cat build/crossings/spec/table.md
+
+offset300:
+	signoff sim $(CONFIG) offset --samples 300 --out build/offset300
+	$(PYTHON) benches/sample_stats.py build/offset300/spec/offset vos_mv
 
 # CI
 unit:

@@ -10,28 +10,12 @@
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 xdut vdd 0 iref ina inb outa outb outa outb tia
-
-* PHOTODIODE AND LOADS
-cpda ina 0 2p
-cpdb inb 0 2p
 iin inb ina dc 0 ac 1
-rla outa vret 250
-rlb outb vret 250
-cla outa vret 100f
-clb outb vret 100f
-vret vret 0 0
+isingle 0 ina dc 0 ac 0
+.include benches/harness.inc
 
 .control
-* vret from the unloaded operating point
-alter rla 1e12
-alter rlb 1e12
-op
-let vcm = (v(outa) + v(outb)) / 2
-alter vret dc = vcm
-set vret_v = $&vcm
-alter rla 250
-alter rlb 250
-
+* AC analysis
 ac dec 40 100k 20g
 let ztdb = db(v(outa) - v(outb))
 meas ac zt_dbohm find ztdb at=1meg
@@ -43,6 +27,17 @@ let peaking_db = peak_dbohm - zt_dbohm
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"
-echo "vret_v = $vret_v"
+set zt_dbohm = $&zt_dbohm
+
+* ONE INPUT
+* isingle drives ina alone, so inb sees only its own photodiode.
+alter @iin[acmag] = 0
+alter @isingle[acmag] = 1
+ac lin 1 1meg 1meg
+let zt_single = mag(v(outa) - v(outb))
+let zt_single_dbohm = db(vecmax(zt_single))
+let single_step_db = $zt_dbohm - zt_single_dbohm
+echo "zt_single_dbohm = $&zt_single_dbohm"
+echo "single_step_db = $&single_step_db"
 .endc
 .end

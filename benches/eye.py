@@ -8,6 +8,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from prbs7 import LENGTH, prbs7  # noqa: E402
 
 WAVE_FILE = "eye_wave.txt"  # written by the eye bench with wrdata
+ZT_FILE = "eye_zt.txt"  # |Zt| at 1 MHz, from the bench's own ac run
+PEAK_CURRENT = 40e-6
+ZT_FREQUENCY = 1e6
 BIT_TIME = 500e-12
 START = 10e-9
 STEPS_PER_BIT = 500
@@ -49,7 +52,27 @@ def load_wave(path):
     return time[keep], voltage[keep]
 
 
-def measure(time, voltage):
+def load_zt(path):
+    if not os.path.isfile(path):
+        raise EyeError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise EyeError(f"{path}: expected one line of frequency and |Zt|")
+    try:
+        frequency, zt = float(rows[0][0]), float(rows[0][1])
+    except ValueError:
+        raise EyeError(f"{path}: not a number: {' '.join(rows[0])[:60]}") from None
+    if not (np.isfinite(frequency) and np.isfinite(zt)):
+        raise EyeError(f"{path}: NaN or infinite values")
+    if abs(frequency / ZT_FREQUENCY - 1) > 1e-6:
+        raise EyeError(f"{path}: |Zt| at {frequency:.6g} Hz, not 1 MHz")
+    if zt <= 0:
+        raise EyeError(f"{path}: |Zt| of {zt:.6g} ohm")
+    return zt
+
+
+def measure(time, voltage, zt):
     period = LENGTH * BIT_TIME
     stop = START + period
     if time[0] > START + TIME_TOLERANCE or time[-1] < stop - TIME_TOLERANCE:
@@ -87,11 +110,16 @@ def measure(time, voltage):
         height = np.concatenate(heights)
         index = plateau_centre(height)
         if best is None or height[index] > best[0]:
-            best = (height[index], polarity, index * step)
-    height, polarity, sample = best
+            latency, phase = divmod(index, STEPS_PER_BIT)
+            expected = np.roll(bits, latency - first_bit) == 1
+            amplitude = signed[expected, phase].mean() - signed[~expected, phase].mean()
+            best = (height[index], amplitude, polarity, index * step)
+    height, amplitude, polarity, sample = best
     return {
         "opening_pct": 100.0 * height / swing,
-        "eye_height_mv": 1e3 * height,
+        "height_mv": 1e3 * height,
+        "amplitude_mv": 1e3 * amplitude,
+        "zt_opening_pct": 100.0 * height / (PEAK_CURRENT * zt),
         "swing_mv": 1e3 * swing,
         "polarity": polarity,
         "sample_ps": 1e12 * sample,
@@ -109,15 +137,16 @@ def plateau_centre(height):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], WAVE_FILE)
+    if len(argv) == 3:
+        wave_path, zt_path = argv[1], argv[2]
+    elif len(argv) == 1 and os.environ.get("SIGNOFF_DIR"):
+        wave_path = os.path.join(os.environ["SIGNOFF_DIR"], WAVE_FILE)
+        zt_path = os.path.join(os.environ["SIGNOFF_DIR"], ZT_FILE)
     else:
-        print("eye.py: give a waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        print("eye.py: give a waveform file and a |Zt| file, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = measure(*load_wave(path))
+        figures = measure(*load_wave(wave_path), load_zt(zt_path))
     except EyeError as error:
         print(f"eye.py: {error}", file=sys.stderr)
         return 1

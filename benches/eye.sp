@@ -10,29 +10,17 @@
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 xdut vdd 0 iref ina inb outa outb outa outb tia
-
-* PHOTODIODE AND LOADS
-cpda ina 0 2p
-cpdb inb 0 2p
 .include benches/prbs7_2g.inc
-rla outa vret 250
-rlb outb vret 250
-cla outa vret 100f
-clb outb vret 100f
-vret vret 0 0
+iin inb ina dc 0 ac 1
+.include benches/harness.inc
 
 .option method=gear
 
 .control
-* vret from the unloaded operating point
-alter rla 1e12
-alter rlb 1e12
-op
-let vcm = (v(outa) + v(outb)) / 2
-alter vret dc = vcm
-alter rla 250
-alter rlb 250
-echo "vret_v = $&vcm"
+* TRANSIMPEDANCE AT 1 MHZ
+ac lin 1 1meg 1meg
+let zt_ohm = mag(v(outa) - v(outb))
+wrdata eye_zt.txt zt_ohm
 
 * 10 ns of settling, then one pattern period
 tran 1p 73.5n 0 5p

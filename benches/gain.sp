@@ -31,14 +31,14 @@ let x1 = 0.65
 repeat 8
   alter vx1 dc = x1
   op
-  let err = (v(x2a) + v(x2b)) / 2 - v(xbias.x2_rep)
+  let err = (v(x2a) + v(x2b)) / 2 - v(xbias.x2_level)
   let x1 = x1 + err / 4
-  alter vret dc = v(xbias.out_rep)
+  alter vret dc = v(xbias.out_level)
 end
 alter vx1 dc = x1
 op
 let i2_ma = 0
-let i2_ma = i2_ma + @n.xgain.xm2a_1.nsg13_lv_nmos[ids] * 6e3
+let i2_ma = i2_ma + @n.xgain.xm2a_1.nsg13_lv_nmos[ids] * 5e3
 set i2_ma = $&i2_ma
 set x1_v = $&x1
 

@@ -78,4 +78,12 @@ let in_parthz = nref_out/sqrt({$nref_density}.nref_band)/{$nref_ac}.nref_zt*1e12
 let in_total_parthz = nref_in/sqrt({$nref_density}.nref_band)*1e12
 echo "in_parthz = $&in_parthz"
 echo "in_total_parthz = $&in_total_parthz"
+
+* DENSITIES AT THE BAND EDGES
+setplot $nref_density
+let nref_spectrum = onoise_spectrum
+let in_10meg_parthz = nref_spectrum[0]/{$nref_ac}.nref_zt*1e12
+let in_1g_parthz = nref_spectrum[nref_n-1]/{$nref_ac}.nref_zt*1e12
+echo "in_10meg_parthz = $&in_10meg_parthz"
+echo "in_1g_parthz = $&in_1g_parthz"
 .endc

@@ -1,6 +1,9 @@
 * Keep a comment on the first line. When an included file starts with .control,
 * ngspice strips every $ below as if it began a netlist comment.
 .control
+* Vectors made before the first probe run must live in const, so that the runs'
+* own plots see them.
+setplot const
 
 * PROBE RUNS
 * A bench names its probes vloopa, vloopb (from the feedback pin to the output)
@@ -79,50 +82,64 @@ foreach tian_phase 0 180
     echo "ERROR: the $tian_mode loop gain is below 0 dB at the lowest frequency, peak $&tian_peak"
     quit 1
   end
+  * The phase margin is the least over every crossing of 0 dB, either way.
   let tian_k = 1
-  let tian_kc = 0
+  let tian_crossings = 0
+  let tian_pm = 1e9
+  let tian_fc = 0
   while tian_k lt tian_n
-    if tian_mag[tian_k] le 1
-      let tian_kc = tian_k
-      break
+    let tian_above0 = tian_mag[tian_k-1] gt 1
+    let tian_above1 = tian_mag[tian_k] gt 1
+    if tian_above0 ne tian_above1
+      let tian_m0 = log10(tian_mag[tian_k-1])
+      let tian_m1 = log10(tian_mag[tian_k])
+      let tian_u = tian_m0/(tian_m0 - tian_m1)
+      let tian_pm_here = 180 + tian_deg[tian_k-1] + tian_u*(tian_deg[tian_k] - tian_deg[tian_k-1])
+      if tian_pm_here lt tian_pm
+        let tian_pm = tian_pm_here
+        let tian_f0 = log10(tian_freq[tian_k-1])
+        let tian_f1 = log10(tian_freq[tian_k])
+        let tian_fc = 10^(tian_f0 + tian_u*(tian_f1 - tian_f0))/1e9
+      end
+      let tian_crossings = tian_crossings + 1
     end
     let tian_k = tian_k + 1
   end
-  if tian_kc eq 0
+  if tian_mag[tian_n-1] gt 1
     echo "ERROR: the $tian_mode loop gain stays above 0 dB up to the last frequency, peak $&tian_peak"
     quit 1
   end
-  let tian_m0 = log10(tian_mag[tian_kc-1])
-  let tian_m1 = log10(tian_mag[tian_kc])
-  let tian_u = tian_m0/(tian_m0 - tian_m1)
-  let tian_f0 = log10(tian_freq[tian_kc-1])
-  let tian_f1 = log10(tian_freq[tian_kc])
-  let tian_fc = 10^(tian_f0 + tian_u*(tian_f1 - tian_f0))/1e9
-  let tian_pm = 180 + tian_deg[tian_kc-1] + tian_u*(tian_deg[tian_kc] - tian_deg[tian_kc-1])
 
   * phase crossover
-  * With no crossing of -180 deg in the sweep, the margin is taken at the last
-  * frequency, which understates it.
+  * The gain margin is the least over every crossing of -180 deg, either way.
+  * With none in the sweep, it is taken at the last frequency, which
+  * understates it.
   let tian_k = 1
-  let tian_kp = 0
+  let tian_gm = -db(tian_mag[tian_n-1])
+  let tian_phase_crossings = 0
   while tian_k lt tian_n
-    if tian_deg[tian_k] le -180
-      let tian_kp = tian_k
-      break
+    let tian_below0 = tian_deg[tian_k-1] le -180
+    let tian_below1 = tian_deg[tian_k] le -180
+    if tian_below0 ne tian_below1
+      let tian_d0 = tian_deg[tian_k-1]
+      let tian_d1 = tian_deg[tian_k]
+      let tian_v = (tian_d0 + 180)/(tian_d0 - tian_d1)
+      let tian_g0 = db(tian_mag[tian_k-1])
+      let tian_g1 = db(tian_mag[tian_k])
+      let tian_gm_here = -(tian_g0 + tian_v*(tian_g1 - tian_g0))
+      if tian_phase_crossings eq 0
+        let tian_gm = tian_gm_here
+      end
+      if tian_gm_here lt tian_gm
+        let tian_gm = tian_gm_here
+      end
+      let tian_phase_crossings = tian_phase_crossings + 1
     end
     let tian_k = tian_k + 1
   end
-  if tian_kp eq 0
-    let tian_gm = -db(tian_mag[tian_n-1])
-  else
-    let tian_d0 = tian_deg[tian_kp-1]
-    let tian_d1 = tian_deg[tian_kp]
-    let tian_v = (tian_d0 + 180)/(tian_d0 - tian_d1)
-    let tian_g0 = db(tian_mag[tian_kp-1])
-    let tian_g1 = db(tian_mag[tian_kp])
-    let tian_gm = -(tian_g0 + tian_v*(tian_g1 - tian_g0))
-  end
 
+  echo "crossings_$tian_mode = $&tian_crossings"
+  echo "phase_crossings_$tian_mode = $&tian_phase_crossings"
   if $tian_phase eq 0
     echo "pm_cm_deg = $&tian_pm"
     echo "gm_cm_db = $&tian_gm"

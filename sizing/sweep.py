@@ -31,15 +31,14 @@ class Condition:
 
 
 # CONDITIONS
-# The 1.08 V table stops VGS at the supply and replaces the 0.6 V drain point
-# by half the supply (0.54 V).
+# One table for each process and temperature. The supply and the passives are
+# the sizing script's, so a corner at another supply reads the same table.
 CONDITIONS = {c.name: c for c in (
     Condition("tt", "mos_tt", 27, 1.2, (0.2, 0.3, 0.4, 0.6)),
     Condition("ss_cold", "mos_ss", -40, 1.2, (0.2, 0.3, 0.4, 0.6)),
     Condition("ss_hot", "mos_ss", 105, 1.2, (0.2, 0.3, 0.4, 0.6)),
     Condition("ff_cold", "mos_ff", -40, 1.2, (0.2, 0.3, 0.4, 0.6)),
     Condition("ff_hot", "mos_ff", 105, 1.2, (0.2, 0.3, 0.4, 0.6)),
-    Condition("tt_1v08", "mos_tt", 27, 1.08, (0.2, 0.3, 0.4, 0.54)),
 )}
 
 # DEVICES

@@ -19,6 +19,8 @@ def test_flat_transimpedance(tmp_path):
     assert run.returncode == 0, run.output
     assert run.figures["in_parthz"] == pytest.approx(DENSITY_PA, rel=0.02)
     assert run.figures["in_total_parthz"] == pytest.approx(DENSITY_PA, rel=0.02)
+    assert run.figures["in_10meg_parthz"] == pytest.approx(DENSITY_PA, rel=0.02)
+    assert run.figures["in_1g_parthz"] == pytest.approx(DENSITY_PA, rel=0.02)
 
 
 def test_pole_inside_the_band(tmp_path):
@@ -37,11 +39,25 @@ def test_pole_inside_the_band(tmp_path):
     assert run.figures["in_parthz"] < 0.8 * run.figures["in_total_parthz"]
 
 
+def test_densities_at_the_band_edges(tmp_path):
+    # output density at each edge over |Zt| at 1 MHz
+    zt_at_1meg = 1 / math.sqrt(1 + (1e6 / F_POLE) ** 2)
+    want_10meg = DENSITY_PA / math.sqrt(1 + (F_START / F_POLE) ** 2) / zt_at_1meg
+    want_1g = DENSITY_PA / math.sqrt(1 + (F_STOP / F_POLE) ** 2) / zt_at_1meg
+
+    run = run_deck("tests/cases/noise_pole.sp", tmp_path)
+    assert run.returncode == 0, run.output
+    assert want_1g == pytest.approx(1.1699, rel=1e-3)
+    assert run.figures["in_10meg_parthz"] == pytest.approx(want_10meg, rel=0.01)
+    assert run.figures["in_1g_parthz"] == pytest.approx(want_1g, rel=0.01)
+
+
 def test_missing_noise_run_fails(tmp_path):
     run = run_deck("tests/cases/noise_missing.sp", tmp_path)
     assert run.returncode != 0
     assert "needs one noise run" in run.output
     assert "in_parthz" not in run.figures
+    assert "in_1g_parthz" not in run.figures
 
 
 def test_wrong_band_fails(tmp_path):

@@ -111,3 +111,103 @@ def test_positive_feedback_fails(tmp_path):
     assert run.returncode != 0
     assert "cm loop is positive feedback" in run.output
     assert "pm_cm_deg" not in run.figures
+
+
+# LOOPS WITH SEVERAL CROSSINGS
+# Values of tests/cases/tian_chain.inc, as each case instantiates it. Both
+# halves are the same unilateral chain, so T is H in either mode.
+OFF = 1e15
+CHAINS = {
+    "gain_later": dict(t0=6, pa=10e6, za=100e6, f0=1e9, q=2),
+    "gain_first": dict(t0=80, pa=2.5e6, pb=2.5e6, za=35e6, zb=35e6, zr=500e6, f0=700e6, q=1.5, p9=5e9),
+    "phase_twice": dict(t0=3, pa=1e6, pb=1e6, pc=1e6, za=20e6, zb=20e6, p9=1e9),
+}
+
+
+def chain_gain(frequency, t0, pa=OFF, pb=OFF, pc=OFF, za=OFF, zb=OFF, zr=OFF, f0=OFF, q=0.5, p9=OFF):
+    s = 1j * np.asarray(frequency, dtype=float)
+    zeros = (1 + s / za) * (1 + s / zb) * (1 + s / zr)
+    poles = (1 + s / pa) * (1 + s / pb) * (1 + s / pc) * (1 + s / (f0 * q) + (s / f0) ** 2) * (1 + s / p9) ** 2
+    return t0 * zeros / poles
+
+
+def every_crossing(gain):
+    # phase margins and frequencies at every 0 dB crossing, gain margins at every -180 deg crossing
+    frequency = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 200001)
+    values = gain(frequency)
+    phase = np.degrees(np.unwrap(np.angle(values)))
+
+    def phase_at(f, k):
+        return phase[k - 1] + np.degrees(np.angle(gain(f) / values[k - 1]))
+
+    margins, gains = [], []
+    above = np.abs(values) > 1
+    for k in np.nonzero(above[1:] != above[:-1])[0] + 1:
+        f = bisect(lambda x: abs(gain(x)) - 1, frequency[k - 1], frequency[k])
+        margins.append((180 + phase_at(f, k), f))
+    below = phase <= -180
+    for k in np.nonzero(below[1:] != below[:-1])[0] + 1:
+        f = bisect(lambda x, k=k: phase_at(x, k) + 180, frequency[k - 1], frequency[k])
+        gains.append(-20 * math.log10(abs(gain(f))))
+    return margins, gains
+
+
+def chain_crossings(case):
+    return every_crossing(lambda f: chain_gain(f, **CHAINS[case]))
+
+
+@pytest.fixture(scope="module")
+def chains(tmp_path_factory):
+    runs = {}
+    for case in CHAINS:
+        run = run_deck(f"tests/cases/tian_{case}.sp", tmp_path_factory.mktemp(case))
+        assert run.returncode == 0, run.output
+        runs[case] = run.figures
+    return runs
+
+
+def test_crossings_are_the_design_ones():
+    # the analysis itself, against numbers worked out when the cases were made
+    later, _ = chain_crossings("gain_later")
+    assert [round(pm, 1) for pm, _ in later] == [132.2, 136.7, 62.6]
+    first, first_gains = chain_crossings("gain_first")
+    assert [round(pm, 1) for pm, _ in first] == [90.1, 145.4, 114.5]
+    assert [round(gm, 1) for gm in first_gains] == [27.5]
+    margins, gains = chain_crossings("phase_twice")
+    assert [round(pm, 1) for pm, _ in margins] == [47.4]
+    assert [round(gm, 1) for gm in gains] == [11.7, 60.1, 107.9]
+
+
+@pytest.mark.parametrize("case", ["gain_later", "gain_first"])
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+def test_worst_phase_margin_over_every_crossing(chains, case, mode):
+    margins, _ = chain_crossings(case)
+    worst, frequency = min(margins)
+    figures = chains[case]
+    assert figures[f"crossings_{mode}"] == len(margins) == 3
+    # The sweep has 20 points a decade, and its linear phase reads the
+    # resonant crossing about 1 deg off.
+    assert figures[f"pm_{mode}_deg"] == pytest.approx(worst, abs=1.5)
+    assert figures[f"fc_{mode}_ghz"] == pytest.approx(frequency / 1e9, rel=0.02)
+
+
+def test_worst_crossing_is_not_always_first_or_last():
+    later, _ = chain_crossings("gain_later")
+    first, _ = chain_crossings("gain_first")
+    assert min(later) == later[-1] and later[0][0] - later[-1][0] > 30
+    assert min(first) == first[0] and first[-1][0] - first[0][0] > 20
+
+
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+def test_worst_gain_margin_over_every_crossing(chains, mode):
+    _, gains = chain_crossings("phase_twice")
+    figures = chains["phase_twice"]
+    assert figures[f"phase_crossings_{mode}"] == len(gains) == 3
+    assert figures[f"gm_{mode}_db"] == pytest.approx(min(gains), abs=0.5)
+    assert figures[f"gm_{mode}_db"] < gains[1] - 20
+
+
+def test_single_crossings_of_the_ideal_loop(ideal):
+    assert ideal["crossings_dm"] == ideal["crossings_cm"] == 1
+    assert ideal["phase_crossings_dm"] == 1
+    assert ideal["phase_crossings_cm"] == 0

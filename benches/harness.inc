@@ -1,0 +1,22 @@
+* PHOTODIODE AND LOADS
+cpda ina 0 2p
+cpdb inb 0 2p
+rla outa vret 250
+rlb outb vret 250
+cla outa vret 100f
+clb outb vret 100f
+vret vret 0 0
+
+.control
+* VRET
+* vret takes the output common mode of an operating point at full supply with
+* the loads lifted, before the deck's own analyses.
+alter rla 1e12
+alter rlb 1e12
+op
+let vret_v = (v(outa) + v(outb)) / 2
+alter vret dc = vret_v
+alter rla 250
+alter rlb 250
+echo "vret_v = $&vret_v"
+.endc

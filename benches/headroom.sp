@@ -1,0 +1,81 @@
+* headroom of tia_amp with tia_feedback after the supply ramp
+.include cells/tia_amp.spice
+.include cells/tia_bias.spice
+.include cells/tia_input.spice
+.include cells/tia_gain.spice
+.include cells/tia_follower.spice
+.include cells/tia_feedback.spice
+.include benches/wire_loads.inc
+
+* the reference has its own supply, as in the power bench
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vref_supply vref 0 dc {vdd} pwl(0 0 1u {vdd})
+iref vref iref 100u
+xdut vdd 0 iref ina inb outa outb tia_wired
+.include benches/harness.inc
+
+.control
+* RAMP
+tran 1n 3u
+meas tran outa_end find v(outa) at=3u
+meas tran x1a_end find v(xdut.x1a) at=3u
+meas tran x2a_end find v(xdut.x2a) at=3u
+set outa_end = $&outa_end
+set x1a_end = $&x1a_end
+set x2a_end = $&x2a_end
+
+* OPERATING POINT
+* Device values are read from an operating point, which must be the state that
+* the ramp reached.
+op
+let ramp_error_mv = 1e3 * abs(v(outa) - $outa_end)
+let step_mv = 1e3 * abs(v(xdut.x1a) - $x1a_end)
+if step_mv gt ramp_error_mv
+  let ramp_error_mv = step_mv
+end
+let step_mv = 1e3 * abs(v(xdut.x2a) - $x2a_end)
+if step_mv gt ramp_error_mv
+  let ramp_error_mv = step_mv
+end
+
+* GAIN-STAGE CURRENT
+let i2_ma = 0
+foreach finger 1 2 3 4 5
+  let i2_ma = i2_ma + @n.xdut.xgain.xm2a_{$finger}.nsg13_lv_nmos[ids] * 1e3
+end
+
+* LEAST MARGIN
+let margin = 10
+set least = none
+foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xmb1a_1.nsg13_lv_nmos
++ xinput.xmb1b_1.nsg13_lv_nmos xinput.xm1pa_1.nsg13_lv_pmos xinput.xm1pb_1.nsg13_lv_pmos
++ xgain.xm2a_1.nsg13_lv_nmos xgain.xm2b_1.nsg13_lv_nmos xgain.xm2ca_1.nsg13_lv_nmos
++ xgain.xm2cb_1.nsg13_lv_nmos xgain.xmp2a_1.nsg13_lv_pmos xgain.xmp2b_1.nsg13_lv_pmos
++ xfollower.xm3a_1.nsg13_lv_nmos xfollower.xm3b_1.nsg13_lv_nmos xfollower.xmb3a_1.nsg13_lv_nmos
++ xfollower.xmb3b_1.nsg13_lv_nmos xbias.xmiref_diode_1.nsg13_lv_nmos
++ xbias.xmpref_sink_1.nsg13_lv_nmos xbias.xmpref_diode_1.nsg13_lv_pmos
++ xbias.xmvggl_feed_1.nsg13_lv_pmos xbias.xminput_replica.nsg13_lv_nmos
++ xbias.xmnsink_feed_1.nsg13_lv_pmos xbias.xmnsink_diode.nsg13_lv_nmos
++ xbias.xmnfol_feed_1.nsg13_lv_pmos xbias.xmnfol_diode.nsg13_lv_nmos
++ xbias.xmcascode_replica.nsg13_lv_nmos xbias.xmpsrc_diode_1.nsg13_lv_pmos
++ xbias.xmpsrc_sink_1.nsg13_lv_nmos xbias.xmx1_feed_1.nsg13_lv_pmos xbias.xmx1_diode.nsg13_lv_nmos
++ xbias.xmx1_copy.nsg13_lv_nmos xbias.xmx1_return_1.nsg13_lv_pmos xbias.xmr1_diode.nsg13_lv_pmos
++ xbias.xmr1_copy.nsg13_lv_pmos xbias.xmpbleed_diode_1.nsg13_lv_pmos
++ xbias.xmpbleed_sink_1.nsg13_lv_nmos xbias.xmout_replica.nsg13_lv_nmos
++ xbias.xmout_sink_1.nsg13_lv_nmos xbias.xmfollower_replica.nsg13_lv_nmos
++ xbias.xmfollower_copy.nsg13_lv_nmos xbias.xmr2_diode_1.nsg13_lv_pmos
++ xbias.xmr2_copy_1.nsg13_lv_pmos
+  let m = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
+  if m lt margin
+    let margin = m
+    set least = $device
+  end
+end
+let margin_mv = margin * 1e3
+
+echo "margin_mv = $&margin_mv"
+echo "i2_ma = $&i2_ma"
+echo "ramp_error_mv = $&ramp_error_mv"
+echo "least margin at $least"
+.endc
+.end
