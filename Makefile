@@ -46,6 +46,15 @@ pending:
 
 test: unit signoff pending
 
+# LAYOUT
+# KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells.
+.PHONY: layout layout-png
+layout:
+	$(PYTHON_EXE) layout/tia_layout.py --cells cells --out build/gds/tia.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/tia_render.py --gds build/gds/tia.gds --out doc/tia_layout.png
+
 readme:
 	$(PYTHON) doc/results_table.py build/signoff/tia/spec/table.md README.md
 

@@ -89,20 +89,50 @@ Loop-gain results landing in the wrong plot
 
 vcas feed against M2 at ff_cold
   The pMOS feed of the vcas replica has vdd minus vcas across it, which is
-  too little at 1.08 V. Shortening the replica's resistor lowers vcas, but it
-  also lowers M2's VDS, which is smallest at ff_cold. The resistor is a
-  compromise at 16 µm, and the feed is still short of margin at ss. The
-  headroom row stays open.
+  too little at 1.08 V, while M2 wants a higher vcas at 1.32 V. A shorter
+  replica resistor could not serve both. vcas is now fed by an rppd resistor
+  from vdd, so it follows the supply at about half its slope and the feed has
+  no VDsat of its own. At ff_cold M2 went from 26 to 125 mV of margin, and
+  at ss_cold it keeps 62 mV.
 
 Headroom at 1.08 V
-  The project's headroom row asks for 50 mV above the kit's VDsat on every
-  device at every corner. The kit's VDsat at low gm/ID is large (0.34 V for
-  MB1 at ss_hot and 150 µA per finger), so the stacks in the bias do not all
-  fit in 1.08 V. The pMOS feed of vggl had -48 mV at ss_hot with the
-  mirror units at L 0.5 µm. At L 0.3 µm its VDsat is lower, and in the full
-  run at commit fa4e0fe it reads -25 mV, with -7 mV on the vcas feed. M1
-  reads -34 mV at ff_hot in that run, where x1 sits low because M2's
-  threshold is low. The row stays open.
+  M1 sat 34 mV into triode at ff_hot, where M2's low threshold pulls x1 down
+  to 0.59 V, and the pMOS feed of vggl had -25 mV at ss_hot. The stack
+  x1 >= VDsat(M1) + VDsat(MB1) + 0.1 V was 50 mV short at ff_hot. We found
+  the room in the VDsats and the levels, one step at a time on working copies
+  of the cells, each run with ``signoff sim`` at the five corners:
+
+  - M1 from 12 to 18 fingers, for a lower VDsat and VGS.
+  - MB1 and its copies from L 1 to L 0.75 µm, which cuts MB1's VDsat from
+    0.305 to 0.28 V at ff_hot.
+  - The input-level resistor from 26 to 18 µm, so ina sits near 0.32 V and
+    vggl falls to 0.82 V at ss_hot, which gives its feed 64 mV.
+  - M2 from 6 to 5 fingers, which raises x1 by about 15 mV at ff_hot.
+  - The follower sinks from 14 fingers of 150 µA at L 0.5 to 21 fingers of
+    100 µA at L 0.35, since the output level falls with the input level.
+
+  In the last full run the headroom row is met at the five corners, with
+  51 mV at ff_hot (M1) as the least figure. The crossings still miss it (see
+  below).
+
+Sinks at L 0.5 spread the output level
+  With MB1 and its copies at L 0.5 µm the output level spread from 0.10 V
+  (ff_cold) to 0.24 V (ss_hot), and MB3 fell 68 mV into triode. The copies
+  that feed psrc and pbleed have a drain near vdd minus a VSG, so at 1.32 V
+  they carry more than MB1 by channel-length modulation, and the injection
+  grows with the supply. At L 0.75 µm the spread is 0.24 to 0.31 V.
+
+Output level falling with the input level
+  Lowering the input level lowered the outputs by more, to 0.17 V at tt,
+  because out_level in tia_bias hangs from vggl. The R1 replica was
+  shortened from 33 to 26 µm, which subtracts more current at psrc, so M1P
+  injects less and the loop lifts the outputs. They now sit at 0.24 to
+  0.31 V over the five corners.
+
+Halved pMOS reference density
+  Doubling the pMOS reference and every copy of it, for half the current a
+  finger, gained the vggl and vcas feeds only 10 to 14 mV at ss_hot, since
+  the kit's VDsat barely falls in weak inversion. It was dropped.
 
 x2 pole below three times the bandwidth
   The gain-stage output pole reads 1.54 GHz at ss_hot against 3 GHz. R2 and
@@ -111,3 +141,126 @@ x2 pole below three times the bandwidth
   the cascode then starved at ff_hot and the transimpedance fell to
   58.9 dBΩ there, so the six fingers stay. A smaller R2 would raise the pole
   but take the loop gain that the slow corners need. The row stays open.
+
+  The headroom repair below narrowed M2 to five fingers, which moved the
+  pole from 1.54 to 1.64 GHz at ss_hot in the gain bench, still short of
+  3 GHz. A smaller R2 has not been tried.
+
+Noise target of 18 pA/√Hz
+  The design target before layout is 18 pA/√Hz. The schematic reads
+  18.9 pA/√Hz at ff_hot and at ff hot with 1.08 V, against 18.4 before the
+  headroom repair. MB1 now runs at a higher gm/ID for its VDsat, and its
+  noise grows with its gm. The specification's limit of 20 pA/√Hz still
+  holds on the schematic, with 1.1 pA/√Hz left for the layout.
+
+  The noise bench at tt, with the device shares that ngspice's noise
+  summary lists, gives these contributors (output power, both halves):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Contributor
+       - 10 MHz
+       - 1 GHz
+     * - M1P pair (flicker 24% at 10 MHz)
+       - 61%
+       - 49%
+     * - MB1 pair
+       - 32%
+       - 25%
+     * - M1 pair
+       - under 1%
+       - 16%
+     * - R1 and RF pairs
+       - 5%
+       - 6%
+
+  The white terms of M1P and MB1 dominate over the whole band, so the
+  noise row is reached through them. Flicker of M1P is about a quarter of
+  the output power at 10 MHz and nothing at 1 GHz. By the estimate in the
+  review of the first cut it adds under 0.2 pA/√Hz to the band figure. M1P
+  keeps its size, since its drain loads x1.
+
+Decoupling and common-mode supply rejection
+  Every bias line that feeds the signal path has a MOS capacitor of about
+  1.2 pF (two 10 by 5 µm devices), nMOS lines to vss and pMOS lines to vdd.
+  The common-mode output per volt of supply at 100 MHz got worse with them,
+  from -13.2 to -7.9 dB at tt in the psrr bench. Removing only the nMOS
+  capacitors gave -20.2 dB and removing only the pMOS ones -6.5 dB, so the
+  undecoupled nMOS lines cancel part of the supply's path to the outputs.
+  The capacitors stay, as the plan asks, and the common-mode figure is
+  printed for the datasheet. The differential figure under mismatch is the
+  one that reaches the next stage.
+
+Supply-rejection limit
+  The project's psrr_dm row asks for -30 dB or less from the supply to the
+  differential output at 100 MHz in every one of the 40 mismatch samples.
+  The output noise at tt is 0.69 mV rms over 10 MHz to 1 GHz, and 10 mV of
+  supply ripple at -30 dB gives 0.32 mV, about half of it. The worst sample
+  reads -39.5 dB at tt.
+
+Output common mode under mismatch
+  Over the 40 mismatch samples at tt the output common mode (vret_v) runs
+  from 0.14 to 0.39 V, a sigma of 56 mV. The injection is the difference of
+  large currents set at psrc, and an error there is multiplied by eight at
+  M1P and appears at the outputs through R1 and RF. The replica diode of M2
+  (4 by 0.13 µm) and the psrc copies of MB1 are the largest terms by hand.
+  The transimpedance and bandwidth rows hold in every sample, but the
+  follower sinks lose their margin in the low samples. A larger x1 replica
+  would halve its term.
+
+Crossings
+  ``make crossings`` runs the ac, loop, noise, headroom and gain benches
+  once at the crossings that the specification's ranges allow. In the run
+  at commit dd64acb, on the schematic, every row of the specification holds
+  there, and the headroom row does not:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Crossing
+       - Least margin
+       - Set by
+     * - ss with bcs passives, -40 °C, 1.08 V
+       - 34 mV
+       - M2
+     * - ss with bcs passives, 105 °C, 1.08 V
+       - 34 mV
+       - MB1
+     * - ff with wcs passives, -40 °C, 1.32 V
+       - 138 mV
+       - M1
+     * - ff with wcs passives, 105 °C, 1.32 V
+       - -18 mV
+       - M1
+     * - ff, 105 °C, 1.08 V
+       - 45 mV
+       - MB1
+     * - ss, -40 °C, 1.32 V
+       - 103 mV
+       - MB3
+     * - tt, 1.08 V
+       - 68 mV
+       - M2
+
+  The input level is a current through an rppd resistor, so it follows the
+  passive corner while x1 follows the transistors. With fast transistors and
+  slow passives ina sits at 0.38 V against x1 at 0.57 V, and M1 falls into
+  triode. An input level that follows x1 rather than the sheet resistance
+  would mend it. The same run gives 60.1 dBΩ at ss with bcs passives hot,
+  under the 61 dBΩ target, since RF is 10% low there and T0 is 2.4, and
+  18.9 pA/√Hz at ff hot with 1.08 V.
+
+Offset over 300 samples
+  ``make offset300`` runs the offset bench at 300 mismatch samples at tt.
+  At commit dd64acb it gives a sigma of 6.76 mV and a mean of -0.02 mV,
+  against 5.45 mV over the 40 samples of the sign-off run.
+
+Stretch bandwidth
+  The bandwidth is about sqrt((1+T0)·f_in·f2) and reads 1.25 GHz at ss_hot.
+  1.5 GHz there needs 1.44 times the product. Raising f_in by that much
+  takes about 1.44 times the input-stage current, whose noise grows with it,
+  to about 22 pA/√Hz against the limit of 20. Raising T0·f2 through a
+  smaller RF costs the transimpedance about 3 dB, against a limit that has
+  1 dB of room. Either way the stretch row costs a binding row, so it stays
+  unmet.
