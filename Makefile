@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/tia.toml
 BENCHES := ac noise loop offset yield power headroom psrr eye gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -44,7 +45,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 # LAYOUT
 # KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells.
