@@ -264,3 +264,11 @@ Stretch bandwidth
   smaller RF costs the transimpedance about 3 dB, against a limit that has
   1 dB of room. Either way the stretch row costs a binding row, so it stays
   unmet.
+
+Run times
+  The first whole extracted run, ``signoff run signoff/tia.toml`` at commit
+  96d0543 on an 8-core machine with nothing else running, took 1 min 48 s
+  with ``-j 8`` and 5 min 32 s with ``-j 2``, the cf_missing fault included.
+  ``signoff run signoff/tia_layout.toml`` takes 13 s with ``-j 8`` for DRC,
+  LVS, extraction, the transimpedance row at three corners and the
+  missing-via fault. The specification aims at 30 minutes for CI.

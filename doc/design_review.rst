@@ -10,10 +10,11 @@ trial come from ngspice runs of the reviewers' own sketches of the plan with the
 kit's models, not from our netlists. The plan was then fixed in the architecture
 plan, revision 2, and no requirement was eased.
 
-Status refers to the first cut of the whole amplifier, which is being built
-now. The layout, the closure of the corners, the model and the datasheet come
-later. Figures in the status column come from ``signoff run
-signoff/tia.toml`` at commit fa4e0fe, on the schematic.
+Status refers to the amplifier with its corners closed on the schematic and
+the whole tia drawn. The model and the datasheet come later. Figures in the
+status column come from ``signoff run signoff/tia.toml`` at commit 96d0543,
+on the extracted tia where the specification takes a row from the layout and
+on the schematic otherwise, unless another run is named.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -35,9 +36,10 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
        corner and holds I2 within ±25%.
      - Power bench (margin_mv, i2_ma, vocm_v) at every corner, with margin_mv
        of 50 mV or more. Sizing script DC table.
-     - partly met: the gain-stage current runs from 1.81 mA (ss_cold) to
-       3.00 mA (ff_cold) against 2.4 mA nominal, just inside ±25%, but the
-       headroom row is open
+     - met at the five corners: the headroom bench reads 51 mV or more
+       (M1 at ff_hot is the least), and the sizing script holds the
+       gain-stage current between 1.72 and 2.99 mA against 2.4 mA nominal;
+       three crossings still miss the headroom row (FC-1)
    * - DR-2
      - blocker
      - At the sizes that offset, noise and gm1 force, C2 reached 0.5 to 0.8 pF
@@ -81,8 +83,9 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
        ss_hot, and MB3 on the shared nsink line to −49 mV (trial).
      - Sinks sized at ss_hot. MB3 has its own gate line, nfol.
      - Power bench margin_mv at every corner.
-     - partly met: MB3 has its own nfol line. At ss_hot MB1 keeps 79 mV and
-       MB3 43 mV, short of 50 mV; the headroom row is open
+     - met: MB3 has its own nfol line and runs at 100 µA a finger at L
+       0.35 µm. At ss_hot MB1 keeps 71 mV and MB3 100 mV in the headroom
+       bench
    * - DR-6
      - minor
      - A longer M1 buys headroom but raises Cgs as L². At L 0.5 µm, Cin
@@ -110,9 +113,9 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
        corner (trial).
      - vcas follows the tail replica, with M2C in moderate inversion.
      - Power bench margin_mv, which includes the bias devices.
-     - open: the pMOS feed of vcas has -7 mV at ss_hot and 24 mV at ss_cold,
-       and lowering vcas costs M2 its margin at ff_cold; the headroom row is
-       open
+     - fixed: vcas is fed by an rppd resistor from vdd, so the feed has no
+       VDsat, and vcas follows the supply enough to give M2 125 mV at
+       ff_cold
    * - DR-9
      - major
      - The VDS of the vggl replica sink was set by the difference of two
@@ -121,9 +124,8 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
      - One current feeds the replica stack, which sets the sink's VDS by
        construction. The supply ramp runs at every corner.
      - Power bench supply ramp and margin_mv at every corner.
-     - covered by the power bench at every corner; the replica stack sets
-       the input level, but the pMOS feed of vggl has -25 mV at ss_hot, which
-       keeps the headroom row open
+     - met: the headroom bench ramps the supply at every corner, and with the
+       input level lowered the pMOS feed of vggl keeps 64 mV at ss_hot
    * - DR-10
      - medium
      - Slow transistors with fast passives gave 57.9 dBΩ at ss_hot (T0 1.02),
@@ -133,7 +135,11 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
        with T0 of 3 or more there too.
      - make crossings outside CI, recorded in doc/ before the corners count
        as closed.
-     - open: the crossings run (make crossings) is not built yet
+     - partly met: ``make crossings`` runs at the seven crossings (design
+       notes, section Crossings). Every specification row holds there, but
+       the headroom row misses at ff with wcs passives hot (-18 mV), at ss
+       with bcs passives (34 mV) and at ff hot with 1.08 V (45 mV), and the
+       transimpedance reads 60.1 dBΩ at ss with bcs passives hot
    * - DR-11
      - major
      - The flat extracted tia had no net between the amplifier and RF/CF for
@@ -144,8 +150,9 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
        use tia_amp with tia_feedback as schematics.
      - Loop bench on the extracted tia at every corner. Planted missing-via
        fault aimed at lvs.
-     - partly covered: tia has the fba and fbb pins and the loop bench uses
-       them; the extracted layout and its missing-via fault are not built yet
+     - covered: the loop bench runs on the extracted tia at every corner
+       through fba and fbb, offset and yield run on the wired schematic, and
+       the missing-via fault fails lvs in signoff/tia_layout.toml
    * - DR-12
      - medium
      - ngspice's inoise_total refers each frequency through its own gain,
@@ -166,16 +173,17 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
        than x2, so it keeps its VDS at 1.08 V and R2 alone loads x2.
      - tia_gain block bench, loaded by tia_follower, at every corner. ac
        bench.
-     - partly met: A_CS is 5.0 to 6.2 and the bandwidth 1.30 GHz or more at
-       every corner, but the x2 pole is 1.54 to 2.13 GHz against three times
-       the bandwidth row; the x2_pole row is open
+     - partly met: A_CS is 4.7 to 6.1 and the extracted bandwidth 1.14 GHz
+       or more at every corner, but the x2 pole is 1.64 to 2.19 GHz against
+       three times the bandwidth row; the x2_pole row is open
    * - DR-14
      - medium
      - tia_feedback had no vss port, but rppd has a bulk terminal. RF could
        not be netlisted, simulated alone or matched in LVS.
      - tia_feedback has a vss port.
      - Feedback block bench of the model. LVS.
-     - covered: tia_feedback has a vss port; LVS not built yet
+     - covered: tia_feedback has a vss port, and LVS of the drawn tia
+       matches
    * - DR-15
      - medium
      - signoff takes the offset sigma about the mean, and the sigma of
@@ -220,7 +228,10 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
      - Faults aimed at the loop rows are planted on both halves (CF left out
        of both feedback branches).
      - Each planted fault's own run.
-     - open: the planted faults are not built yet
+     - covered for CF: the cf_missing fault removes CF from both halves, in
+       the netlist and the layout script, and fails the noise row through the
+       differential peaking (21.9 pA/√Hz at ff_hot). The bleed-replica fault
+       comes with the model
    * - DR-20
      - blocker
      - C2 is at least M2's own Cgg, gm2/(2π·fT2). At fT2 of 8 GHz (L 0.25 µm,
@@ -244,8 +255,10 @@ signoff/tia.toml`` at commit fa4e0fe, on the schematic.
        fault patches the netlist and the layout script alike.
      - First extracted signoff run timed at 8 and 2 jobs, recorded in doc/.
        Each fault's own run.
-     - open: the extracted run and its timing at 8 and 2 jobs are not built
-       yet
+     - covered: the first whole extracted run of signoff/tia.toml at commit
+       96d0543 took 1 min 48 s with 8 jobs and 5 min 32 s with 2 jobs, and
+       signoff/tia_layout.toml takes 13 s with its fault (design
+       notes, section Run times)
 
 A second review of the revised plan found the case below.
 
@@ -269,3 +282,138 @@ A second review of the revised plan found the case below.
        1.08 V. Noise budgeted at M1P's full gm, about 16.5 pA/√Hz in total.
      - Power bench margin_mv at every corner. Noise bench.
      - fixed in the first cut: M1P has no degeneration resistor
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole amplifier was read against its netlists, benches
+and waveforms, and the third revision of the architecture plan was read
+again where it was new. The findings and their status are below. No
+requirement was eased.
+
+.. list-table:: Findings on the first cut
+   :header-rows: 1
+   :widths: 6 8 30 26 20 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - FC-1
+     - major
+     - M1 sat 34 mV into triode at ff_hot, and the pMOS feeds of vggl and
+       vcas were short of room at ss_hot. VDS(M1) + VDS(MB1) equals x1, so
+       moving ina alone only moves the shortfall to MB1.
+     - The stack x1 ≥ VDsat(M1) + VDsat(MB1) + 0.1 V is budgeted in the
+       sizing script. M1 is wider, MB1 runs at L 0.75 µm, the input level is
+       lower, M2 is narrower, the follower sinks run at a lower density and
+       vcas is fed by a resistor.
+     - Headroom bench at every corner; the sizing script's stack table;
+       ``make crossings``.
+     - partly met: 51 mV or more at the five corners, and the stack table
+       holds at ff_hot (+17 mV) and ff hot with 1.08 V (+4 mV). Three
+       crossings miss the headroom row, the worst at ff with wcs passives
+       hot (-18 mV, M1), because the input level follows the rppd corner
+   * - FC-2
+     - major
+     - The transimpedance read 60.76 dBΩ at ff_hot, 0.76 dB above the limit
+       before any crossing or extraction.
+     - RF from 800 to 830 Ω, and more loop gain at ff_hot from the headroom
+       repair.
+     - ac bench at every corner; ``make crossings``.
+     - partly met: 61.19 dBΩ or more at the five corners on the extracted
+       tia, but 60.1 dBΩ at ss with bcs passives hot in the crossings run
+   * - FC-3
+     - medium
+     - The bias lines were not decoupled, and the differential supply
+       rejection was never measured under mismatch.
+     - Every bias line has a MOS capacitor, nMOS lines to vss and pMOS lines
+       to vdd. A psrr bench prints both figures, and a project row holds the
+       differential one at -30 dB or less at 100 MHz in every mismatch
+       sample.
+     - psrr bench (40 samples at tt, common mode at every corner).
+     - met: the worst sample reads -39.5 dB at 100 MHz. The common-mode
+       figure worsened to -7.9 dB at tt with the capacitors (design notes)
+   * - FC-4
+     - low
+     - Flicker noise reaches into the band, and the bench printed no
+       density at the band edges.
+     - The noise bench prints the input-referred density at 10 MHz and
+       1 GHz. The noise row is reached through the white terms, and M1P
+       keeps its size.
+     - Noise bench at every corner; contributors in the design notes.
+     - fixed: the bench prints both densities. The noise row is met (18.9
+       pA/√Hz at ff_hot, extracted), and the design target of 18 pA/√Hz is
+       missed there
+   * - FC-5
+     - medium
+     - The eye figure divides the height by the window's peak-to-peak, so a
+       halved or clipped waveform reads the same.
+     - The eye bench prints the height and the mean-level amplitude in mV,
+       and the height against 40 µA times the transimpedance at 1 MHz.
+     - Own tests of the eye code with overshoot, a halved and a clipped
+       waveform.
+     - fixed: 50.8 mV of height, 54.3 mV of amplitude and 100% of
+       40 µA × Zt at tt in the bench's own run
+   * - FC-6
+     - medium
+     - The current that the transimpedance refers to and the output common
+       mode were stated nowhere.
+     - README states the reference paper's definition and the output common
+       mode at every corner. The ac bench prints the one-input figure.
+     - ac bench (zt_single_dbohm); README.
+     - fixed: the one-input figure reads 6.02 dB under the differential one
+       at tt. The datasheet is not written yet
+   * - FC-7
+     - low
+     - The loop bench took the first 0 dB and the first -180° crossing only.
+     - The bench takes the worst margin over every crossing.
+     - Own test with an ideal loop that crosses 0 dB twice and one that
+       crosses -180° twice.
+     - fixed: the worst-first and worst-last phase-margin cases pass. No
+       realistic loop was found whose later -180° crossing is the worse one,
+       so that order of the gain margin has no test
+   * - FC-8
+     - low
+     - The photodiode and loads were copied into seven decks, device sizes
+       were kept twice, and the headroom list was kept by hand.
+     - One bench include, the sizing script reads the sizes from the cells
+       and is split by job, a test checks the headroom list against every
+       MOS group of the cells, and the bias devices are named by function.
+     - Own tests (test_headroom_list, test_sizing).
+     - fixed
+   * - FC-9
+     - medium
+     - The estimated wire loads inside the drawn cells would fail LVS, while
+       the schematic-only benches still need them.
+     - The wire loads sit in a bench include, with each net's capacitance
+       from the extraction, around a subcircuit that wires the blocks as
+       tia_amp does.
+     - LVS; offset, yield, headroom and psrr benches.
+     - fixed: LVS matches, and the include carries the extracted values
+   * - FC-10
+     - major
+     - The power bench's probes by device name would void it on the
+       extracted tia.
+     - power stays on tia with node probes only, and the margins and the
+       gain-stage current move to a headroom bench on the wired schematic.
+     - The first extracted signoff run; headroom bench at every corner.
+     - fixed: power reads 17.0 mW at tt on the extracted tia
+   * - FC-11
+     - major
+     - A model with one pole per stage and a fixed input conductance puts the
+       bandwidth 23 to 34% low.
+     - M1 as a two-port, both gain-stage poles, each block checked against
+       its bench.
+     - Model bench at every corner.
+     - not built yet
+   * - FC-12
+     - medium
+     - netgen does not permute cap_cmim's pins, so a CF drawn with its top
+       plate on ina would fail LVS.
+     - Every cap_cmim is drawn in its schematic's pin order, top plate on
+       the first pin.
+     - LVS.
+     - fixed: CF's top plate is on fba, and LVS matches

@@ -104,8 +104,9 @@ def main(arguments):
         lines, start, end = find_markers(readme)
         commit = commit_name(readme)
         date = datetime.datetime.fromtimestamp(table.stat().st_mtime, datetime.timezone.utc).date()
-        sentence = (f"Figures from `signoff run signoff/tia.toml` at commit {commit} on {date.isoformat()}, "
-                    "on the schematic (no layout drawn yet).")
+        sentence = (f"Figures from `signoff run signoff/tia.toml` at commit {commit} on {date.isoformat()}. "
+                    'Rows whose status says "on the schematic" run on the schematic, as the specification '
+                    "takes them, and every other figure comes from the extracted layout of tia.")
         new = replace_block(lines, start, end, [sentence, "", *rows])
     except Refused as error:
         print(f"results_table.py: {error}", file=sys.stderr)

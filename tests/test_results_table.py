@@ -68,7 +68,8 @@ def test_table_lands_between_markers(tmp_path, repo):
 
     date = datetime.datetime.fromtimestamp(table.stat().st_mtime, datetime.timezone.utc).date()
     sentence = (f"Figures from `signoff run signoff/tia.toml` at commit {short_commit(repo)} "
-                f"on {date.isoformat()}, on the schematic (no layout drawn yet).")
+                f"on {date.isoformat()}. Rows whose status says \"on the schematic\" run on the schematic, "
+                "as the specification takes them, and every other figure comes from the extracted layout of tia.")
     text = (repo / "README.md").read_bytes().decode()
     assert text == BEFORE + START + "\n" + sentence + "\n\n" + TABLE + END + AFTER
 
