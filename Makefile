@@ -45,7 +45,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit layout signoff pending
+test: unit sizing layout signoff pending
 
 # LAYOUT
 # KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells.

@@ -197,7 +197,8 @@ Supply-rejection limit
   differential output at 100 MHz in every one of the 40 mismatch samples.
   The output noise at tt is 0.69 mV rms over 10 MHz to 1 GHz, and 10 mV of
   supply ripple at -30 dB gives 0.32 mV, about half of it. The worst sample
-  reads -39.5 dB at tt.
+  reads -39.5 dB at tt. The bench runs on the wired schematic rather than on
+  tia, so that the mismatch samples apply.
 
 Output common mode under mismatch
   Over the 40 mismatch samples at tt the output common mode (vret_v) runs
@@ -212,8 +213,47 @@ Output common mode under mismatch
 Crossings
   ``make crossings`` runs the ac, loop, noise, headroom and gain benches
   once at the crossings that the specification's ranges allow. In the run
-  at commit dd64acb, on the schematic, every row of the specification holds
-  there, and the headroom row does not:
+  at commit dd64acb, on the schematic, the worst figures over the seven
+  crossings are:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - Limit
+       - Worst
+       - Where
+     * - Transimpedance
+       - 60 dBΩ or more
+       - 60.12 dBΩ
+       - ss with bcs passives, 105 °C
+     * - Bandwidth
+       - 1.0 GHz or more
+       - 1.27 GHz
+       - ff with wcs passives, 105 °C
+     * - Differential phase margin
+       - 45° or more
+       - 62.1°
+       - ff with wcs passives, -40 °C
+     * - Common-mode phase margin
+       - 45° or more
+       - 104.4°
+       - ff with wcs passives, -40 °C
+     * - Noise
+       - 20 pA/√Hz or less
+       - 18.87 pA/√Hz
+       - ff, 105 °C, 1.08 V
+     * - Headroom
+       - 50 mV or more
+       - -17.5 mV (missed)
+       - ff with wcs passives, 105 °C
+     * - Gain-stage gain
+       - 3.5 or more
+       - 3.96
+       - ss with bcs passives, 105 °C
+
+  Every row of the specification holds there, and the headroom row does
+  not:
 
   .. list-table::
      :header-rows: 1
@@ -272,3 +312,33 @@ Run times
   ``signoff run signoff/tia_layout.toml`` takes 13 s with ``-j 8`` for DRC,
   LVS, extraction, the transimpedance row at three corners and the
   missing-via fault. The specification aims at 30 minutes for CI.
+
+Layout
+  layout/tia_layout.py draws the whole tia from the kit's PCells and reads
+  every size from the cells. The script computes each wire's coordinates
+  from the device positions: the Metal2 tracks of a row are stacked by the
+  span of their nets, and a Metal3 vertical takes the nearest lane that
+  clears the others. It passes DRC and LVS in signoff/tia_layout.toml, with
+  334 devices matched (22 dummies dropped). Where it departs from the plan:
+
+  - The cell is 137 by 181 µm (24,673 µm²) against the 150 by 150 µm
+    target, since every group is its own full-width row.
+  - Each half's RF strings stand on its own outer side next to its CF, so
+    the RF pair is not interleaved. The R1 strings are interleaved and R2a
+    and R2b sit at the ends of the load row.
+  - vdd and vss run as vertical straps on Metal3 and Metal4 beside the core,
+    and the decoupling capacitors sit at the ends of the rows whose gates
+    they hold.
+
+  The extracted wiring is 1435 fF in all. Each input carries about 117 fF,
+  x1 about 110 fF (44 fF of it to vdd), x2 about 52 fF and each output about
+  75 fF, and the schematic-only benches take these values as their wire
+  loads. On the extracted tia the bandwidth falls by about 10% (1.81 to
+  1.62 GHz at tt, 1.25 to 1.14 GHz at ss_hot), while the transimpedance and
+  the noise barely move.
+
+Planted CF fault
+  With CF left out of both halves the differential margin on the extracted
+  tia falls to 45.1° at ff_cold, which still passes its row. The peaking
+  raises the band noise to 20.8 pA/√Hz at tt and 21.9 pA/√Hz at ff_hot, so
+  the cf_missing fault is aimed at the noise row.

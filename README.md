@@ -70,7 +70,7 @@ The project needs ngspice 45, the `signoff` command, KLayout with its Python mod
 
 ```
 make         # benches at the typical corner, then their tables
-make test    # own tests, the layout, signoff run on every configuration, then signoff/pending
+make test    # own tests, the sizing script, the layout, signoff run on every configuration, then signoff/pending
 ```
 
 `make` exits non-zero after its table while a row is missed or a bench fails at the typical corner, which the open x2_pole row does now.
