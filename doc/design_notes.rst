@@ -144,7 +144,12 @@ x2 pole below three times the bandwidth
 
   The headroom repair below narrowed M2 to five fingers, which moved the
   pole from 1.54 to 1.64 GHz at ss_hot in the gain bench, still short of
-  3 GHz. A smaller R2 has not been tried.
+  3 GHz. A third attempt cut R2 from 375 to 330 Ω, with its replica
+  scaled, on a working copy of the cells: the pole rose to 1.85 GHz at
+  ss_hot, but A_CS fell from 4.7 to 4.2, the schematic's bandwidth there
+  fell from 1.25 to 1.15 GHz and the transimpedance at ff_hot from 61.19 to
+  60.99 dBΩ. Closing the row would take the loop gain that the slow corners
+  need, so after these three attempts the row stays open.
 
 Noise target of 18 pA/√Hz
   The design target before layout is 18 pA/√Hz. The schematic reads
