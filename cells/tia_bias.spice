@@ -54,7 +54,7 @@ xmpsrc_diode_1 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 2 of M1P's 16 
 xmpsrc_diode_2 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmpsrc_sink_1 psrc nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1 ; 2 of MB1's 16 fingers
 xmpsrc_sink_2 psrc nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1
-xrr1_replica_1 vdd r1_replica vss rppd w=2u l=26u ; about 8 times R1, trimmed so the outputs sit near 0.25 V at ff_cold
+xrr1_replica_1 vdd r1_replica vss rppd w=2u l=26u ; about 6 times R1, short of 8 so that M1P injects less and the outputs sit near 0.25 V at ff_cold
 xrr1_replica_2 r1_replica x1_level vss rppd w=2u l=26u
 xmx1_feed_1 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; fixed 100 uA, so the level diode's density barely follows vdd
 xmx1_feed_2 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1

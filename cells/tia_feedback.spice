@@ -1,7 +1,7 @@
 .subckt tia_feedback ina inb fba fbb vss
 
 * FEEDBACK RESISTORS
-xrfa_1 fba rfa_1 vss rppd w=2u l=2.9u ; 830 ohm in 4 series by 2 parallel, so the transimpedance holds 61 dBOhm at bcs
+xrfa_1 fba rfa_1 vss rppd w=2u l=2.9u ; about 820 ohm in 4 series by 2 parallel, so the transimpedance holds 61 dBOhm at ff_hot with bcs passives
 xrfa_2 rfa_1 rfa_2 vss rppd w=2u l=2.9u
 xrfa_3 rfa_2 rfa_3 vss rppd w=2u l=2.9u
 xrfa_4 rfa_3 ina vss rppd w=2u l=2.9u
