@@ -11,7 +11,7 @@ all: typical
 
 # BENCHES AT THE TYPICAL CORNER
 # A missed row or a failed bench makes the exit status non-zero after the table.
-typical:
+typical: layout
 	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out $(TYPICAL) || status=$$?; \
 	if [ ! -s $(TYPICAL)/spec/table.md ]; then echo "make: signoff sim left no table" >&2; exit 1; fi; \
 	echo; cat $(TYPICAL)/spec/table.md; exit $$status

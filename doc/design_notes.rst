@@ -190,7 +190,7 @@ Decoupling and common-mode supply rejection
   Every bias line that feeds the signal path has a MOS capacitor of about
   1.2 pF (two 10 by 5 µm devices), nMOS lines to vss and pMOS lines to vdd.
   The common-mode output per volt of supply at 100 MHz got worse with them,
-  from -13.2 to -7.9 dB at tt in the psrr bench. Removing only the nMOS
+  from -13.2 to about -8 dB at tt in the psrr bench. Removing only the nMOS
   capacitors gave -20.2 dB and removing only the pMOS ones -6.5 dB, so the
   undecoupled nMOS lines cancel part of the supply's path to the outputs.
   The capacitors stay, as the plan asks, and the common-mode figure is

@@ -335,7 +335,7 @@ requirement was eased.
        sample.
      - psrr bench (40 samples at tt, common mode at every corner).
      - met: the worst sample reads -39.5 dB at 100 MHz. The common-mode
-       figure worsened to -7.9 dB at tt with the capacitors (design notes)
+       figure worsened to -8.0 dB at tt with the capacitors (design notes)
    * - FC-4
      - low
      - Flicker noise reaches into the band, and the bench printed no

@@ -73,7 +73,7 @@ make         # benches at the typical corner, then their tables
 make test    # own tests, the sizing script, the layout, signoff run on every configuration, then signoff/pending
 ```
 
-`make` exits non-zero after its table while a row is missed or a bench fails at the typical corner, which the open x2_pole row does now.
+`make` builds the layout first, since the rows on tia simulate its extraction. It exits non-zero after its table while a row is missed or a bench fails at the typical corner, which the open x2_pole row does now.
 
 `signoff` is the sign-off tool that the project needs. Its last line gives the verdict, and only SIGNOFF PASS is signed off. It ends with SIGNOFF OPEN when every item that is not met is listed in signoff/pending with its reason, and with SIGNOFF FAIL when anything else fails, which makes `make test` fail. signoff/tia.toml holds every row and simulates the extracted tia where the specification takes a row from the layout; signoff/tia_layout.toml judges DRC, LVS and extraction of the drawn tia.
 
