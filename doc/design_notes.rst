@@ -70,8 +70,8 @@ Noise above 20 pA/√Hz at the hot corners
   With 150 µA per sink finger (2.7 mA in the input stage at tt), the noise
   read 21.2 pA/√Hz at ff_hot and 20.3 at ss_hot. MB1 and M1P dominate, and
   their noise grows with their gm. The sinks now run at 100 µA per finger.
-  In the last full run the noise reads 18.5 pA/√Hz at ff_hot, and the
-  bandwidth stays at 1.31 GHz or more.
+  In the full run at commit 375ef0b the noise read 18.5 pA/√Hz at ff_hot,
+  and the bandwidth stayed at 1.31 GHz or more.
 
 Sink-diode cascode without room
   The nsink diode had a cascode with its gate on vggl, so that its VDS would
@@ -111,8 +111,8 @@ Headroom at 1.08 V
   - The follower sinks from 14 fingers of 150 µA at L 0.5 to 21 fingers of
     100 µA at L 0.35, since the output level falls with the input level.
 
-  In the last full run the headroom row is met at the five corners, with
-  51 mV at ff_hot (M1) as the least figure. The crossings still miss it (see
+  In the sign-off run at commit a0a787b the headroom row is met at the five
+  corners, with 51 mV at ff_hot (M1) as the least figure. The crossings still miss it (see
   below).
 
 Sinks at L 0.5 spread the output level
@@ -152,9 +152,10 @@ x2 pole below three times the bandwidth
   need, so after these three attempts the row stays open.
 
 Noise target of 18 pA/√Hz
-  The design target before layout is 18 pA/√Hz. The schematic reads
-  18.9 pA/√Hz at ff_hot and at ff hot with 1.08 V, against 18.4 before the
-  headroom repair. MB1 now runs at a higher gm/ID for its VDsat, and its
+  The design target before layout is 18 pA/√Hz. On the schematic at commit
+  63578a5 (``signoff sim``, five corners) the noise reads 18.9 pA/√Hz at
+  ff_hot, against 18.4 before the headroom repair, and the crossings run
+  at commit dd64acb reads the same at ff hot with 1.08 V. MB1 now runs at a higher gm/ID for its VDsat, and its
   noise grows with its gm. The specification's limit of 20 pA/√Hz still
   holds on the schematic, with 1.1 pA/√Hz left for the layout.
 
@@ -190,7 +191,8 @@ Decoupling and common-mode supply rejection
   Every bias line that feeds the signal path has a MOS capacitor of about
   1.2 pF (two 10 by 5 µm devices), nMOS lines to vss and pMOS lines to vdd.
   The common-mode output per volt of supply at 100 MHz got worse with them,
-  from -13.2 to about -8 dB at tt in the psrr bench. Removing only the nMOS
+  from -13.2 to about -8 dB at tt in the psrr bench at commit dd64acb, and
+  on working copies of those cells removing only the nMOS
   capacitors gave -20.2 dB and removing only the pMOS ones -6.5 dB, so the
   undecoupled nMOS lines cancel part of the supply's path to the outputs.
   The capacitors stay, as the plan asks, and the common-mode figure is
@@ -335,15 +337,17 @@ Layout
     and the decoupling capacitors sit at the ends of the rows whose gates
     they hold.
 
-  The extracted wiring is 1435 fF in all. Each input carries about 117 fF,
+  In the extraction at commit cb0ad13 the wiring is 1435 fF in all. Each input carries about 117 fF,
   x1 about 110 fF (44 fF of it to vdd), x2 about 52 fF and each output about
   75 fF, and the schematic-only benches take these values as their wire
-  loads. On the extracted tia the bandwidth falls by about 10% (1.81 to
-  1.62 GHz at tt, 1.25 to 1.14 GHz at ss_hot), while the transimpedance and
+  loads. Between the schematic runs at commit 63578a5 and the sign-off run
+  at commit a0a787b the bandwidth falls by about 10% (1.81 to 1.62 GHz at
+  tt, 1.25 to 1.14 GHz at ss_hot), while the transimpedance and
   the noise barely move.
 
 Planted CF fault
-  With CF left out of both halves the differential margin on the extracted
-  tia falls to 45.1° at ff_cold, which still passes its row. The peaking
+  With CF left out of both halves (the fault patch on a copy of commit
+  96d0543, ``signoff sim`` on the extracted tia) the differential margin
+  falls to 45.1° at ff_cold, which still passes its row. The peaking
   raises the band noise to 20.8 pA/√Hz at tt and 21.9 pA/√Hz at ff_hot, so
   the cf_missing fault is aimed at the noise row.
