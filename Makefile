@@ -5,7 +5,7 @@ BENCHES := ac noise loop offset yield power headroom psrr eye gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := build/signoff/typical
 
-.PHONY: all typical tables sizing crossings offset300 unit signoff pending test readme clean
+.PHONY: all typical tables sizing model model-params crossings offset300 unit signoff pending test readme clean
 
 all: typical
 
@@ -22,6 +22,19 @@ tables:
 
 sizing: tables
 	$(PYTHON) sizing/tia_sizing.py --tables build/gmid
+
+# BEHAVIOURAL MODEL
+# The model bench compiles model/tia.va again in each of its runs; this target
+# builds the OSDI file that a receiver bench loads.
+model:
+	mkdir -p build/model
+	openvaf model/tia.va -o build/model/tia.osdi
+
+# Parameters at every corner from a fresh run of the model bench, for a
+# receiver bench (model/params/CORNER.inc).
+model-params:
+	signoff sim $(CONFIG) model --out build/model/run
+	$(PYTHON) model/collect.py build/model/run/spec/model model/params
 
 # RUNS OUTSIDE CI
 # Both end with the tool's own verdict or table; a missed row there is a finding
@@ -45,7 +58,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit sizing layout signoff pending
+test: unit sizing layout model signoff pending
 
 # LAYOUT
 # KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells.

@@ -11,7 +11,7 @@
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vref_supply vref 0 dc {vdd} pwl(0 0 1u {vdd})
 iref vref iref 100u
-xdut vdd 0 iref ina inb outa outb tia_wired
+xdut vdd 0 iref ina inb outa outb outa outb tia_wired
 .include benches/harness.inc
 
 .control

@@ -9,7 +9,7 @@
 
 vdd vdd 0 dc {vdd} ac 10m
 iref vdd iref 100u
-xdut vdd 0 iref ina inb outa outb tia_wired
+xdut vdd 0 iref ina inb outa outb outa outb tia_wired
 .include benches/harness.inc
 
 .control

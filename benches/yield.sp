@@ -9,7 +9,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-xdut vdd 0 iref ina inb outa outb tia_wired
+xdut vdd 0 iref ina inb outa outb outa outb tia_wired
 iin inb ina dc 0 ac 1
 .include benches/harness.inc
 

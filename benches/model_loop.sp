@@ -1,0 +1,16 @@
+* differential and common-mode loop gain of the device in dut.inc
+.include dut.inc
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+xdut vdd 0 iref ina inb outa outb fba fbb dut
+
+* LOOP PROBES
+vloopa fba outa dc 0 ac 0
+vloopb fbb outb dc 0 ac 0
+iloopa 0 fba dc 0 ac 0
+iloopb 0 fbb dc 0 ac 0
+
+.include benches/harness.inc
+.include benches/tian.ctl
+.end

@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import eye  # noqa: E402
+import extract  # noqa: E402
+import noise_pwl  # noqa: E402
+import params  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+CHECK_LOW, CHECK_HIGH = 1e6, 10e9
+EYE_STEP = 10e-12
+EYE_DURATION = 73.5e-9
+EYE_SEED = 7
+IREF = 100e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(folder, deck, values=None, fixture=None, dut=None):
+    """Runs one deck from benches/ in its own folder, with the corner's header and netlist, and
+    returns the figures that it printed."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        title, body = handle.read().split("\n", 1)
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".param {name}={value:.9g}" for name, value in (values or {}).items()]
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n" + body)
+    if fixture:
+        with open(os.path.join(folder, "block.inc"), "w") as handle:
+            handle.write("".join(f".include {path}\n" for path in fixture))
+    if dut:
+        with open(os.path.join(folder, "dut.inc"), "w") as handle:
+            handle.write(dut)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=ENVIRONMENT)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|ERROR)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{folder}: ngspice failed ({result.returncode}): {(errors or [''])[0][:200]}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def need(figures, name, folder):
+    if name not in figures or not np.isfinite(figures[name]):
+        raise BenchError(f"{folder}: no figure {name}")
+    return figures[name]
+
+
+# DEVICES UNDER TEST
+def dut_of(cell, extra=""):
+    return (f"{extra}.subckt dut vdd vss iref ina inb outa outb fba fbb\n"
+            f"x1 vdd vss iref ina inb outa outb fba fbb {cell}\n.ends dut\n")
+
+
+def model_files(work):
+    return [os.path.join(ROOT, "model", "tia_model.spice"), os.path.join(work, "params.inc")]
+
+
+# BLOCKS
+def levels_of(work, fixture):
+    """The levels of the loop from its blocks, with the DC loop broken at x1."""
+    found = run(os.path.join(work, "levels"), "model_levels.sp", fixture=fixture)
+    levels = {f"{name}_dc": need(found, f"{name}_v", "levels") for name in ("vin", "vx1", "vx2", "vout")}
+    levels["ifb_dc"] = 1e-6 * need(found, "ifb_ua", "levels")
+    return levels
+
+
+def blocks(work, fixture, levels):
+    """Runs the four block decks on one fixture at the levels of the loop."""
+    out = {"input": run(os.path.join(work, "input"), "model_input.sp", levels, fixture=fixture)}
+    for name in ("gain", "follower", "feedback"):
+        out[name] = run(os.path.join(work, name), f"model_{name}.sp", levels, fixture=fixture)
+    return out
+
+
+def responses(work):
+    """The complex responses of the block decks, by name, on side a."""
+    folder = {name: os.path.join(work, name) for name in ("input", "gain", "follower", "feedback")}
+    found = {}
+    for name, path, columns in (("input", "input_from_in.txt", 2), ("input", "input_from_x1.txt", 2),
+                                ("gain", "gain_from_x1.txt", 2), ("gain", "gain_from_x2.txt", 2),
+                                ("follower", "follower_from_x2.txt", 2), ("follower", "follower_from_out.txt", 2),
+                                ("feedback", "feedback_from_fb.txt", 2), ("feedback", "feedback_from_in.txt", 2)):
+        frequency, values = extract.load_complex(os.path.join(folder[name], path), columns)
+        found[path[:-4]] = values
+    return frequency, found
+
+
+def parameters(figures, levels, frequency, data, noise_frequency, noise_density):
+    p = {"supply.idd": 1e-3 * (figures["input"]["idd_bias_ma"] + figures["input"]["idd_block_ma"]
+                               + figures["gain"]["idd_block_ma"] + figures["follower"]["idd_block_ma"]) - IREF,
+         "supply.iref_nom": IREF, "supply.viref": need(figures["input"], "viref_v", "input")}
+    vin, vx1, vx2, vout = (levels[f"{name}_dc"] for name in ("vin", "vx1", "vx2", "vout"))
+    first = extract.input_stage(frequency, data["input_from_in"][0], data["input_from_in"][1],
+                                data["input_from_x1"][0], data["input_from_x1"][1])
+    first.update(extract.input_noise(noise_frequency, noise_density), vin=vin, vx1=vx1, ifb=levels["ifb_dc"])
+    network = extract.feedback(frequency, data["feedback_from_fb"][0], data["feedback_from_fb"][1],
+                               data["feedback_from_in"][0], data["feedback_from_in"][1])
+    third = extract.follower(frequency, data["follower_from_x2"][0], data["follower_from_x2"][1],
+                             data["follower_from_out"][0], data["feedback_from_fb"][0])
+    third.update(vx2=vx2, vout=vout)
+    w = 2j * np.pi * frequency
+    y_follower = w * (third["cgd3"] + third["cgs3"] * (1 - data["follower_from_x2"][0]))
+    second = extract.gain_stage(frequency, data["gain_from_x1"][0], data["gain_from_x2"][0], y_follower)
+    second.update(vx1=vx1, vx2=vx2)
+    for block, values in (("input", first), ("gain", second), ("follower", third), ("feedback", network)):
+        p.update({f"{block}.{name}": float(value) for name, value in values.items()})
+    return params.check(p)
+
+
+def block_errors(frequency, transistors, model):
+    """Worst magnitude (dB) and phase (deg) error of each block's responses over 1 MHz to 10 GHz."""
+    band = (frequency >= CHECK_LOW * (1 - 1e-9)) & (frequency <= CHECK_HIGH * (1 + 1e-9))
+    worst = {}
+    for name, values in transistors.items():
+        block = name.split("_")[0]
+        for reference, modelled in zip(values, model[name]):
+            ratio = modelled[band] / reference[band]
+            magnitude = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
+            phase = float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+            old = worst.get(block, (0.0, 0.0))
+            worst[block] = (max(old[0], magnitude), max(old[1], phase))
+    return worst
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR")
+    if not work or not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
+        raise BenchError("run through signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+    # COMPILE
+    osdi = os.path.join(work, "tia.osdi")
+    result = subprocess.run(["openvaf", os.path.join(ROOT, "model", "tia.va"), "-o", osdi],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(osdi):
+        raise BenchError(f"openvaf failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    start = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    init = os.path.join(work, "spiceinit")
+    os.makedirs(init, exist_ok=True)
+    if os.path.isfile(start):
+        shutil.copy(start, os.path.join(init, ".spiceinit"))
+    with open(os.path.join(init, ".spiceinit"), "a") as handle:
+        handle.write(f"set num_threads=1\nosdi {osdi}\n")
+    ENVIRONMENT["SPICE_USERINIT_DIR"] = init
+
+    # BLOCKS ON TRANSISTORS
+    transistor_fixture = [os.path.join(ROOT, "benches", "model_blocks.inc")]
+    levels = levels_of(os.path.join(work, "blocks"), transistor_fixture)
+    figures = blocks(os.path.join(work, "blocks"), transistor_fixture, levels)
+    frequency, measured = responses(os.path.join(work, "blocks"))
+    schematic = dut_of("tia_wired", f".include {os.path.join(ROOT, 'benches', 'wire_loads.inc')}\n")
+    noise = run(os.path.join(work, "noise_schematic"), "model_noise.sp", dut=schematic)
+    noise_frequency, noise_density = extract.load_real(os.path.join(work, "noise_schematic", "noise_density.txt"))
+
+    # PARAMETERS
+    p = parameters(figures, levels, frequency, measured, noise_frequency, noise_density)
+    heading = [f"generated by model/bench.py from block simulations at corner {os.environ.get('SIGNOFF_CORNER')}"]
+    params.write(p, os.path.join(work, "params.txt"), heading)
+    params.write_models(params.load(os.path.join(work, "params.txt")), os.path.join(work, "params.inc"), heading)
+
+    # BLOCKS ON THE MODEL
+    model_fixture = [os.path.join(ROOT, "model", "tia_blocks.spice"), os.path.join(work, "params.inc")]
+    blocks(os.path.join(work, "blocks_model"), model_fixture, levels)
+    _, modelled = responses(os.path.join(work, "blocks_model"))
+    errors = block_errors(frequency, measured, modelled)
+
+    # CLOSED LOOP
+    # The model is compared with tia_amp and tia_feedback as schematics with the bench's wire loads
+    # (tia_wired), the circuit that its blocks were taken from. The extracted tia is printed beside.
+    model_dut = dut_of("tia_model", "".join(f".include {path}\n" for path in model_files(work)))
+    ac_model = run(os.path.join(work, "ac_model"), "model_ac.sp", dut=model_dut)
+    ac_schematic = run(os.path.join(work, "ac_schematic"), "model_ac.sp", dut=schematic)
+    ac_extracted = run(os.path.join(work, "ac_extracted"), "model_ac.sp", dut=dut_of("tia"))
+    loop_model = run(os.path.join(work, "loop_model"), "model_loop.sp", dut=model_dut)
+    loop_schematic = run(os.path.join(work, "loop_schematic"), "model_loop.sp", dut=schematic)
+    noise_model = run(os.path.join(work, "noise_model"), "model_noise.sp", dut=model_dut)
+
+    # EYE
+    eye_folder = os.path.join(work, "eye_model")
+    os.makedirs(eye_folder, exist_ok=True)
+    density = extract.band_density(p["input.in_white"], p["input.in_rise"])
+    noise_pwl.write_sources(os.path.join(eye_folder, "noise_sources.inc"), density, EYE_STEP, EYE_DURATION, EYE_SEED)
+    run(eye_folder, "model_eye.sp", dut=model_dut)
+    opening = eye.measure(*eye.load_wave(os.path.join(eye_folder, eye.WAVE_FILE)),
+                          eye.load_zt(os.path.join(eye_folder, eye.ZT_FILE)))
+
+    # FIGURES
+    bw_model = need(ac_model, "bw_ghz", "ac_model")
+    bw_schematic = need(ac_schematic, "bw_ghz", "ac_schematic")
+    bw_extracted = need(ac_extracted, "bw_ghz", "ac_extracted")
+    out = {
+        "bw_error_pct": abs(bw_model / bw_schematic - 1) * 100,
+        "bw_error_extracted_pct": abs(bw_model / bw_extracted - 1) * 100,
+        "bw_ghz": bw_model, "bw_schematic_ghz": bw_schematic, "bw_extracted_ghz": bw_extracted,
+        "zt_dbohm": need(ac_model, "zt_dbohm", "ac_model"),
+        "zt_schematic_dbohm": need(ac_schematic, "zt_dbohm", "ac_schematic"),
+        "zt_extracted_dbohm": need(ac_extracted, "zt_dbohm", "ac_extracted"),
+        "vocm_v": need(ac_model, "vocm_v", "ac_model"),
+        "vocm_schematic_v": need(ac_schematic, "vocm_v", "ac_schematic"),
+        "pm_dm_deg": need(loop_model, "pm_dm_deg", "loop_model"),
+        "pm_dm_schematic_deg": need(loop_schematic, "pm_dm_deg", "loop_schematic"),
+        "fc_dm_ghz": need(loop_model, "fc_dm_ghz", "loop_model"),
+        "fc_dm_schematic_ghz": need(loop_schematic, "fc_dm_ghz", "loop_schematic"),
+        "pm_cm_deg": need(loop_model, "pm_cm_deg", "loop_model"),
+        "pm_cm_schematic_deg": need(loop_schematic, "pm_cm_deg", "loop_schematic"),
+        "noise_parthz": need(noise_model, "in_parthz", "noise_model"),
+        "noise_schematic_parthz": need(noise, "in_parthz", "noise_schematic"),
+        "eye_pct": opening["opening_pct"],
+        "eye_noise_density_parthz": density * 1e12,
+    }
+    out["loop_phase_error_deg"] = abs(out["pm_dm_deg"] - out["pm_dm_schematic_deg"])
+    out["power_mw"] = p["supply.idd"] * float(os.environ.get("SIGNOFF_VDD", "nan")) * 1e3
+    for block, (magnitude, phase) in errors.items():
+        out[f"{block}_mag_error_db"] = magnitude
+        out[f"{block}_phase_error_deg"] = phase
+    out["block_mag_error_db"] = max(magnitude for magnitude, _ in errors.values())
+    out["block_phase_error_deg"] = max(phase for _, phase in errors.values())
+    scale = {"gm1": (1e3, "ms"), "ro1": (1, "ohm"), "r1": (1, "ohm"), "cin": (1e15, "ff"), "cx1": (1e15, "ff"),
+             "gm2": (1e3, "ms"), "fm2": (1e-9, "ghz"), "r2": (1, "ohm"), "cx2": (1e15, "ff"),
+             "gm3": (1e3, "ms"), "r3": (1, "ohm"), "cout": (1e15, "ff"), "cgs3": (1e15, "ff"),
+             "rf": (1, "ohm"), "cf": (1e15, "ff")}
+    for key, value in p.items():
+        name = key.split(".")[1]
+        if name in scale and key != "gain.vx1":
+            factor, unit = scale[name]
+            out[f"{name}_{unit}"] = value * factor
+    out["a_cs"] = p["gain.gm2"] * p["gain.r2"]
+    out["x2_pole_ghz"] = 1e-9 / (2 * np.pi * p["gain.r2"] * p["gain.cx2"])
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+ENVIRONMENT = dict(os.environ)
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, extract.ExtractError, params.ParameterError, noise_pwl.NoiseError, eye.EyeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,130 @@
+// Behavioural model of the tia, one module a block, composed in tia_model.spice.
+`include "constants.vams"
+`include "disciplines.vams"
+
+// BIAS AND SUPPLY
+module tia_supply_va(vdd, vss, iref);
+  inout vdd, vss, iref;
+  electrical vdd, vss, iref;
+  parameter real idd = 10m from [0:inf);         // supply current of the whole amplifier
+  parameter real iref_nom = 100u from (0:inf);    // reference current that the level was taken at
+  parameter real viref = 0.6 from (0:inf);        // reference pin level
+  analog begin
+    I(vdd, vss) <+ idd;
+    I(iref, vss) <+ iref_nom * V(iref, vss) / viref;
+  end
+endmodule
+
+// INPUT STAGE
+// M1 is a two-port: gm1 from the input, ro1 from x1 back to the input.
+module tia_input_va(ina, inb, x1a, x1b, vss);
+  inout ina, inb, x1a, x1b, vss;
+  electrical ina, inb, x1a, x1b, vss;
+  parameter real vin = 0.3;                       // input level
+  parameter real vx1 = 0.7;                       // x1 level
+  parameter real ifb = 0;                         // DC current from the feedback network at these levels
+  parameter real gm1 = 20m from (0:inf);
+  parameter real ro1 = 1k from (0:inf);
+  parameter real gs = 1m from [0:inf);            // sink conductance at the input
+  parameter real r1 = 1k from (0:inf);            // load at x1: R1 with the injection source
+  parameter real cin = 500f from [0:inf);         // input node, less the photodiode
+  parameter real cx1 = 500f from [0:inf);         // x1 node, with the gain stage's gates
+  parameter real c12 = 0 from [0:inf);            // input to x1
+  parameter real tau1 = 0 from [0:inf);           // delay of gm1
+  parameter real in_white = 0 from [0:inf);       // noise current at each input, A/rtHz
+  parameter real in_rise = 0 from [0:inf);        // its part that grows with frequency, A/rtHz at 1 GHz
+  real vina, vinb, vx1a, vx1b;
+  analog begin
+    vina = V(ina, vss) - vin;
+    vinb = V(inb, vss) - vin;
+    vx1a = V(x1a, vss) - vx1;
+    vx1b = V(x1b, vss) - vx1;
+
+    // M1
+    I(x1a, ina) <+ -gm1 * vina + (vx1a - vina) / ro1;
+    I(x1b, inb) <+ -gm1 * vinb + (vx1b - vinb) / ro1;
+    I(x1a, vss) <+ gm1 * tau1 * ddt(V(ina, vss));
+    I(x1b, vss) <+ gm1 * tau1 * ddt(V(inb, vss));
+    I(ina, x1a) <+ c12 * ddt(V(ina, x1a));
+    I(inb, x1b) <+ c12 * ddt(V(inb, x1b));
+
+    // input nodes
+    I(ina, vss) <+ ifb + gs * vina + cin * ddt(V(ina, vss));
+    I(inb, vss) <+ ifb + gs * vinb + cin * ddt(V(inb, vss));
+    I(ina, vss) <+ white_noise(in_white * in_white, "input");
+    I(inb, vss) <+ white_noise(in_white * in_white, "input");
+    I(ina, vss) <+ flicker_noise(in_rise * in_rise / 1e18, -2, "input_rise");
+    I(inb, vss) <+ flicker_noise(in_rise * in_rise / 1e18, -2, "input_rise");
+
+    // x1 nodes
+    I(x1a, vss) <+ vx1a / r1 + cx1 * ddt(V(x1a, vss));
+    I(x1b, vss) <+ vx1b / r1 + cx1 * ddt(V(x1b, vss));
+  end
+endmodule
+
+// GAIN STAGE
+// M2 draws gm2 from its cascode's source m2, which passes the current on to x2 after the pole fm2.
+module tia_gain_va(x1a, x1b, x2a, x2b, vss);
+  inout x1a, x1b, x2a, x2b, vss;
+  electrical x1a, x1b, x2a, x2b, vss;
+  electrical m2a, m2b;
+  parameter real vx1 = 0.7;                       // x1 level
+  parameter real vx2 = 0.9;                       // x2 level
+  parameter real gm2 = 10m from (0:inf);          // transconductance to x2
+  parameter real fm2 = 10G from (0:inf);          // pole of the cascode source
+  parameter real r2 = 400 from (0:inf);           // load at x2: R2 with the cascode, less the follower
+  parameter real cx2 = 100f from [0:inf);         // x2 node, less the follower
+  analog begin
+    // cascode sources
+    I(m2a, vss) <+ gm2 * (V(x1a, vss) - vx1 + V(m2a, vss)) + gm2 / (`M_TWO_PI * fm2) * ddt(V(m2a, vss));
+    I(m2b, vss) <+ gm2 * (V(x1b, vss) - vx1 + V(m2b, vss)) + gm2 / (`M_TWO_PI * fm2) * ddt(V(m2b, vss));
+
+    // x2 nodes
+    I(x2a, vss) <+ (V(x2a, vss) - vx2) / r2 + cx2 * ddt(V(x2a, vss)) - gm2 * V(m2a, vss);
+    I(x2b, vss) <+ (V(x2b, vss) - vx2) / r2 + cx2 * ddt(V(x2b, vss)) - gm2 * V(m2b, vss);
+  end
+endmodule
+
+// FOLLOWER
+// M3 with its gate-source capacitance between x2 and the output, so the gain stage sees its bootstrapping.
+module tia_follower_va(x2a, x2b, outa, outb, vss);
+  inout x2a, x2b, outa, outb, vss;
+  electrical x2a, x2b, outa, outb, vss;
+  parameter real vx2 = 0.9;                       // x2 level
+  parameter real vout = 0.3;                      // output level, unloaded
+  parameter real gm3 = 30m from (0:inf);
+  parameter real tau3 = 0 from [0:inf);           // delay of gm3
+  parameter real r3 = 30 from (0:inf);            // output resistance with the sink, less the loads
+  parameter real cout = 100f from [0:inf);        // output node, less the loads
+  parameter real cgs3 = 0 from [0:inf);
+  parameter real cgd3 = 0 from [0:inf);           // gate to the supply
+  analog begin
+    I(outa, vss) <+ (V(outa, vss) - vout) / r3 + cout * ddt(V(outa, vss))
+                    - gm3 * (V(x2a, vss) - vx2) + gm3 * tau3 * ddt(V(x2a, vss));
+    I(outb, vss) <+ (V(outb, vss) - vout) / r3 + cout * ddt(V(outb, vss))
+                    - gm3 * (V(x2b, vss) - vx2) + gm3 * tau3 * ddt(V(x2b, vss));
+    I(x2a, outa) <+ cgs3 * ddt(V(x2a, outa));
+    I(x2b, outb) <+ cgs3 * ddt(V(x2b, outb));
+    I(x2a, vss) <+ cgd3 * ddt(V(x2a, vss));
+    I(x2b, vss) <+ cgd3 * ddt(V(x2b, vss));
+  end
+endmodule
+
+// FEEDBACK NETWORK
+// RF and CF, with the resistors' capacitance to the substrate split between their ends.
+module tia_feedback_va(fba, fbb, ina, inb, vss);
+  inout fba, fbb, ina, inb, vss;
+  electrical fba, fbb, ina, inb, vss;
+  parameter real rf = 800 from (0:inf);
+  parameter real cf = 100f from [0:inf);
+  parameter real cfb = 0 from [0:inf);            // at the feedback pin
+  parameter real cfin = 0 from [0:inf);           // at the input
+  analog begin
+    I(fba, ina) <+ V(fba, ina) / rf + cf * ddt(V(fba, ina));
+    I(fbb, inb) <+ V(fbb, inb) / rf + cf * ddt(V(fbb, inb));
+    I(fba, vss) <+ cfb * ddt(V(fba, vss));
+    I(fbb, vss) <+ cfb * ddt(V(fbb, vss));
+    I(ina, vss) <+ cfin * ddt(V(ina, vss));
+    I(inb, vss) <+ cfin * ddt(V(inb, vss));
+  end
+endmodule
