@@ -117,7 +117,8 @@ def parameters(figures, levels, frequency, data, noise_frequency, noise_density)
                                data["feedback_from_in"][0], data["feedback_from_in"][1])
     third = extract.follower(frequency, data["follower_from_x2"][0], data["follower_from_x2"][1],
                              data["follower_from_out"][0], data["feedback_from_fb"][0])
-    third.update(vx2=vx2, vout=vout)
+    # the follower's own level leaves out the feedback current that it carried in its bench
+    third.update(vx2=vx2, vout=vout + third["r3"] * levels["ifb_dc"])
     w = 2j * np.pi * frequency
     y_follower = w * (third["cgd3"] + third["cgs3"] * (1 - data["follower_from_x2"][0]))
     second = extract.gain_stage(frequency, data["gain_from_x1"][0], data["gain_from_x2"][0], y_follower)
