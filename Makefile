@@ -5,7 +5,7 @@ BENCHES := ac noise loop offset yield power headroom psrr eye gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := build/signoff/typical
 
-.PHONY: all typical tables sizing crossings offset300 unit signoff pending test readme clean
+.PHONY: all typical tables sizing crossings offset300 unit signoff pending test readme datasheet clean
 
 all: typical
 
@@ -55,6 +55,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/tia_render.py --gds build/gds/tia.gds --out doc/tia_layout.png
+
+# DATASHEET PLOTS
+# The script runs its own signoff sims into build/datasheet, two cores at a time.
+datasheet: layout-png
+	$(PYTHON) doc/datasheet_plots.py --out build/datasheet --jobs 2
 
 readme:
 	$(PYTHON) doc/results_table.py build/signoff/tia/spec/table.md README.md

@@ -27,6 +27,7 @@ let peaking_db = peak_dbohm - zt_dbohm
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"
+wrdata ac_zt.txt ztdb
 set zt_dbohm = $&zt_dbohm
 
 * ONE INPUT

@@ -86,4 +86,8 @@ let in_10meg_parthz = nref_spectrum[0]/{$nref_ac}.nref_zt*1e12
 let in_1g_parthz = nref_spectrum[nref_n-1]/{$nref_ac}.nref_zt*1e12
 echo "in_10meg_parthz = $&in_10meg_parthz"
 echo "in_1g_parthz = $&in_1g_parthz"
+
+* DENSITY CURVE
+let nref_density_parthz = nref_spectrum/{$nref_ac}.nref_zt*1e12
+wrdata noise_density.txt nref_density_parthz
 .endc

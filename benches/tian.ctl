@@ -144,10 +144,12 @@ foreach tian_phase 0 180
     echo "pm_cm_deg = $&tian_pm"
     echo "gm_cm_db = $&tian_gm"
     echo "fc_cm_ghz = $&tian_fc"
+    wrdata loop_cm.txt tian_mag tian_deg
   else
     echo "pm_dm_deg = $&tian_pm"
     echo "gm_dm_db = $&tian_gm"
     echo "fc_dm_ghz = $&tian_fc"
+    wrdata loop_dm.txt tian_mag tian_deg
   end
 end
 .endc

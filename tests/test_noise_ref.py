@@ -1,8 +1,13 @@
 import math
+import sys
 
+import numpy as np
 import pytest
 
-from ngspice_run import run_deck
+from ngspice_run import ROOT, run_deck
+
+sys.path.insert(0, str(ROOT / "doc"))
+from datasheet_plots import read_curve  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15  # ngspice's default 27 C
@@ -52,10 +57,24 @@ def test_densities_at_the_band_edges(tmp_path):
     assert run.figures["in_1g_parthz"] == pytest.approx(want_1g, rel=0.01)
 
 
+def test_density_curve(tmp_path):
+    # the curve that the datasheet plots, point by point over the band
+    zt_at_1meg = 1 / math.sqrt(1 + (1e6 / F_POLE) ** 2)
+    run = run_deck("tests/cases/noise_pole.sp", tmp_path)
+    assert run.returncode == 0, run.output
+    frequency, (density,) = read_curve(tmp_path / "noise_density.txt", span=(F_START, F_STOP))
+    want = DENSITY_PA / np.sqrt(1 + (frequency / F_POLE) ** 2) / zt_at_1meg
+    assert len(frequency) == 201
+    assert density == pytest.approx(want, rel=0.01)
+    assert density[0] == pytest.approx(run.figures["in_10meg_parthz"], rel=1e-4)
+    assert density[-1] == pytest.approx(run.figures["in_1g_parthz"], rel=1e-4)
+
+
 def test_missing_noise_run_fails(tmp_path):
     run = run_deck("tests/cases/noise_missing.sp", tmp_path)
     assert run.returncode != 0
     assert "needs one noise run" in run.output
+    assert not (tmp_path / "noise_density.txt").exists()
     assert "in_parthz" not in run.figures
     assert "in_1g_parthz" not in run.figures
 

@@ -1,9 +1,13 @@
 import math
+import sys
 
 import numpy as np
 import pytest
 
-from ngspice_run import run_deck
+from ngspice_run import ROOT, run_deck
+
+sys.path.insert(0, str(ROOT / "doc"))
+from datasheet_plots import read_curve  # noqa: E402
 
 # TEST AMPLIFIER
 # Values of tests/cases/tian_amp.inc; the first stage couples the halves.
@@ -67,10 +71,16 @@ def expected(mode):
 
 
 @pytest.fixture(scope="module")
-def ideal(tmp_path_factory):
-    run = run_deck("tests/cases/tian_ideal.sp", tmp_path_factory.mktemp("tian_ideal"))
+def ideal_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tian_ideal")
+    run = run_deck("tests/cases/tian_ideal.sp", folder)
     assert run.returncode == 0, run.output
-    return run.figures
+    return folder, run.figures
+
+
+@pytest.fixture(scope="module")
+def ideal(ideal_run):
+    return ideal_run[1]
 
 
 @pytest.mark.parametrize("mode", ["dm", "cm"])
@@ -80,6 +90,16 @@ def test_ideal_loop_matches_analysis(ideal, mode):
     assert ideal[f"pm_{mode}_deg"] == pytest.approx(want["pm_deg"], abs=1.0)
     assert ideal[f"gm_{mode}_db"] == pytest.approx(want["gm_db"], abs=0.5)
     assert ideal[f"fc_{mode}_ghz"] == pytest.approx(want["fc_ghz"], rel=0.02)
+
+
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+def test_loop_curves(ideal_run, mode):
+    # the curves that the datasheet plots, one file a mode
+    folder, _ = ideal_run
+    frequency, (magnitude, phase) = read_curve(folder / f"loop_{mode}.txt", vectors=2, span=(F_LOW, F_HIGH))
+    gain = loop_gain(mode, frequency)
+    assert magnitude == pytest.approx(np.abs(gain), rel=1e-3)
+    assert phase == pytest.approx(np.degrees(np.unwrap(np.angle(gain))), abs=0.5)
 
 
 def test_expected_values_are_the_design_ones():
@@ -103,6 +123,7 @@ def test_loop_below_0db_fails(tmp_path):
     run = run_deck("tests/cases/tian_low.sp", tmp_path)
     assert run.returncode != 0
     assert "dm loop gain never reaches 0 dB" in run.output
+    assert not (tmp_path / "loop_dm.txt").exists()
     assert "pm_dm_deg" not in run.figures
 
 

@@ -89,6 +89,7 @@ Other targets:
 | `make offset300` | the offset bench at 300 mismatch samples (outside CI) |
 | `make unit` | the own tests only |
 | `make readme` | copies the last run's table into this file |
+| `make datasheet` | the datasheet plots in doc/, each from its own fresh `signoff sim` into build/datasheet, and the layout picture |
 
 ## Layout of the repository
 
@@ -100,6 +101,6 @@ Other targets:
 | layout/ | the KLayout script that draws tia and the picture script |
 | signoff/ | sign-off configurations, the locked limits, the pending list and the crossings configuration |
 | tests/ | own tests, their cases and the planted faults |
-| doc/ | design review table, design notes, the layout picture and the README table generator |
+| doc/ | design review table, design notes, the layout picture, the datasheet plots with their script and the README table generator |
 
 The Verilog-A model, its planted fault and the datasheet are not built yet (see signoff/pending).
