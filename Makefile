@@ -5,7 +5,7 @@ BENCHES := ac noise loop offset yield power headroom psrr eye gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := build/signoff/typical
 
-.PHONY: all typical tables sizing model model-params crossings offset300 unit signoff pending test readme datasheet clean
+.PHONY: all typical tables sizing model model-params crossings offset300 unit signoff pending test readme datasheet datasheet-tables clean
 
 all: typical
 
@@ -73,6 +73,10 @@ layout-png: layout
 # The script runs its own signoff sims into build/datasheet, two cores at a time.
 datasheet: layout-png
 	$(PYTHON) doc/datasheet_plots.py --out build/datasheet --jobs 2
+
+# tables of doc/datasheet.rst from the last full signoff run of signoff/tia.toml
+datasheet-tables:
+	$(PYTHON) doc/datasheet_tables.py --run build/signoff/tia/spec --datasheet doc/datasheet.rst
 
 readme:
 	$(PYTHON) doc/results_table.py build/signoff/tia/spec/table.md README.md

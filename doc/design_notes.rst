@@ -122,6 +122,28 @@ Sinks at L 0.5 spread the output level
   they carry more than MB1 by channel-length modulation, and the injection
   grows with the supply. At L 0.75 µm the spread is 0.24 to 0.31 V.
 
+Model blocks at their own levels
+  The first model took each block at the operating point that it settles to
+  alone. The feedback's DC current (-64 µA at tt, out of the input) is
+  missing there, so x1 sat 51 mV high, M2 drew more, x2 fell from 0.76 to
+  0.46 V and the follower's output to 66 mV. The gain and follower figures
+  came from the wrong operating point, the model's loop gain read 1.9
+  against 3.5, and its bandwidth 0.95 against 1.53 GHz at tt
+  (``signoff sim ... model --corner tt`` while it was built). A levels deck
+  (benches/model_levels.sp) now breaks the DC loop at x1, a gate node, runs
+  the blocks in a chain and finds x1 by a secant search, which settles in
+  five steps. Every block bench runs at those levels, the input stage with
+  the feedback's DC current injected.
+
+x2 node as a plain RC
+  With the gain stage's output taken as R2 and one capacitance, the model
+  read 3.8% low in bandwidth at tt and its gain block was 13.7° off at
+  10 GHz. The follower's bootstrapped Cgs3 makes the x2 admittance fall in
+  conductance and rise in capacitance above 1 GHz. The follower model now
+  has Cgs3 between x2 and the output and Cgd3 at x2, both taken from its
+  input current in its bench, and the gain stage's x2 node is taken with the
+  follower's input removed. The bandwidth error fell to 0.3% at tt.
+
 Output level falling with the input level
   Lowering the input level lowered the outputs by more, to 0.17 V at tt,
   because out_level in tia_bias hangs from vggl. The R1 replica was

@@ -408,7 +408,10 @@ requirement was eased.
      - M1 as a two-port, both gain-stage poles, each block checked against
        its bench.
      - Model bench at every corner.
-     - not built yet
+     - fixed: the model bench checks each block and the loop phase at every
+       corner, and the bandwidth error reads 0.07 to 0.83% against the
+       schematic with wire loads, 3 to 7% against the extracted tia
+       (datasheet, Behavioural model)
    * - FC-12
      - medium
      - netgen does not permute cap_cmim's pins, so a CF drawn with its top
