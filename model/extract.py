@@ -45,6 +45,8 @@ def load_real(path):
         raise ExtractError(f"{path}: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
         raise ExtractError(f"{path}: expected two finite columns of at least two rows")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ExtractError(f"{path}: frequency does not rise")
     return data[:, 0], data[:, 1]
 
 
@@ -150,8 +152,8 @@ def input_noise(frequency, density):
     """Each input's own current noise, white plus a part rising with frequency, fitted by least
     squares to the input-referred power density of the differential input. Two uncorrelated
     inputs refer to half their power each: i_diff^2 = (i_a^2 + i_b^2) / 4."""
-    if np.any(density <= 0):
-        raise ExtractError("input-referred noise density not positive")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ExtractError("input-referred noise density not finite and positive")
     power = density ** 2
     basis = np.column_stack([np.ones_like(frequency), (frequency / NOISE_REFERENCE) ** 2])
     weights = 1 / power

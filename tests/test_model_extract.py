@@ -202,7 +202,6 @@ def test_load_real(tmp_path):
 
 
 REAL_GOOD = [[1e7, 3e-12], [2e7, 4e-12], [3e7, 5e-12]]
-FALLING = pytest.mark.xfail(strict=True, reason="load_real does not check that the frequency rises")
 
 
 @pytest.mark.parametrize("rows", [
@@ -212,8 +211,8 @@ FALLING = pytest.mark.xfail(strict=True, reason="load_real does not check that t
     [REAL_GOOD[0], [2e7, "nan"], REAL_GOOD[2]],
     [REAL_GOOD[0], [2e7, "inf"], REAL_GOOD[2]],
     [REAL_GOOD[0]],
-    pytest.param([REAL_GOOD[0], REAL_GOOD[2], REAL_GOOD[1]], marks=FALLING),
-    pytest.param([REAL_GOOD[0], REAL_GOOD[1], REAL_GOOD[1]], marks=FALLING),
+    [REAL_GOOD[0], REAL_GOOD[2], REAL_GOOD[1]],
+    [REAL_GOOD[0], REAL_GOOD[1], REAL_GOOD[1]],
 ], ids=["garbled", "three_columns", "one_column", "nan", "inf", "one_row", "falling", "repeated"])
 def test_load_real_bad_file_fails(tmp_path, rows):
     with pytest.raises(extract.ExtractError):
