@@ -373,3 +373,22 @@ Planted CF fault
   falls to 45.1° at ff_cold, which still passes its row. The peaking
   raises the band noise to 20.8 pA/√Hz at tt and 21.9 pA/√Hz at ff_hot, so
   the cf_missing fault is aimed at the noise row.
+
+Planted bleed-replica fault
+  The fault patch draws the R2 replica in tia_bias at R2's 4 µm width with
+  the length meant for 2 µm, so it is 4 times R2 in place of 8. The layout
+  script takes the width from the netlist and LVS still matches (signoff
+  run signoff/tia_layout.toml on a patched copy of commit d6d3071, SIGNOFF
+  PASS). The replica draws about twice its current and the bleed and M2
+  lose current. On the extracted tia (``signoff sim`` on that copy) the
+  worst transimpedance moves from 61.19 to 61.13 dBΩ at ff_hot and the
+  worst bandwidth from 1.136 to 1.110 GHz at ss_hot, both still met. No
+  replica scale from 1 to 80 times R2 fails either row, because the loop
+  holds the output level, so x2 and R2's current stay put, and RF sets the
+  transimpedance. The model follows the fault: at tt its gain-stage gm2
+  falls from 16.0 to 15.4 mS and the x1 level from 0.664 to 0.653 V, and its
+  bandwidth error stays under 1%, so model_bandwidth cannot catch it
+  either (model bench on a patched copy of commit ac2b9f4). The gain bench
+  reads A_CS 5.49 against 4.66 at tt. The headroom row catches it: the
+  least margin falls to -25 mV at ss_hot and 28 mV at tt against 50 mV, so
+  the bleed_replica fault is aimed at that row.
