@@ -388,7 +388,7 @@ Planted bleed-replica fault
   transimpedance. The model follows the fault: at tt its gain-stage gm2
   falls from 16.0 to 15.4 mS and the x1 level from 0.664 to 0.653 V, and its
   bandwidth error stays under 1%, so model_bandwidth cannot catch it
-  either (model bench on a patched copy of commit ac2b9f4). The gain bench
+  either (model bench on a patched copy of commit f7feb83). The gain bench
   reads A_CS 5.49 against 4.66 at tt. The headroom row catches it: the
   least margin falls to -25 mV at ss_hot and 28 mV at tt against 50 mV, so
   the bleed_replica fault is aimed at that row.

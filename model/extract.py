@@ -14,14 +14,18 @@ class ExtractError(Exception):
     pass
 
 
-def load_complex(path, columns):
-    """A wrdata file of complex vectors: frequency, real and imaginary part of each."""
+def read_numbers(path):
     if not os.path.isfile(path):
         raise ExtractError(f"{path}: no such file")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ExtractError(f"{path}: {error}") from None
+
+
+def load_complex(path, columns):
+    """A wrdata file of complex vectors: frequency, real and imaginary part of each."""
+    data = read_numbers(path)
     if data.shape[0] < 2 or data.shape[1] != 3 * columns:
         raise ExtractError(f"{path}: expected {3 * columns} columns of at least two rows, got {data.shape}")
     if not np.all(np.isfinite(data)):
@@ -37,12 +41,7 @@ def load_complex(path, columns):
 
 def load_real(path):
     """A wrdata file of one real vector: frequency and value."""
-    if not os.path.isfile(path):
-        raise ExtractError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ExtractError(f"{path}: {error}") from None
+    data = read_numbers(path)
     if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
         raise ExtractError(f"{path}: expected two finite columns of at least two rows")
     if np.any(np.diff(data[:, 0]) <= 0):
