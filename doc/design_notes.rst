@@ -342,6 +342,11 @@ Run times
   LVS, extraction, the transimpedance row at three corners and the
   missing-via fault. The specification aims at 30 minutes for CI.
 
+  With the model bench and the bleed_replica fault, ``signoff run
+  signoff/tia.toml`` at commit 7364907 took 1 min 38 s with ``-j 8``, the
+  two faults 22 s of it, and a clean clone's .ci/run 2 min 28 s. The model
+  bench runs 17 ngspice decks a corner in about 15 s.
+
 Layout
   layout/tia_layout.py draws the whole tia from the kit's PCells and reads
   every size from the cells. The script computes each wire's coordinates
