@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
 from prbs7 import LENGTH, prbs7  # noqa: E402
 
 WAVE_FILE = "eye_wave.txt"  # written by the eye bench with wrdata
@@ -24,25 +25,10 @@ class EyeError(Exception):
 
 
 def load_wave(path):
-    if not os.path.isfile(path):
-        raise EyeError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise EyeError(f"{path}:{number}: expected time and v(outa)-v(outb), got {len(fields)} columns")
-            try:
-                rows.append((float(fields[0]), float(fields[1])))
-            except ValueError:
-                raise EyeError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    if not rows:
-        raise EyeError(f"{path}: empty")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise EyeError(f"{path}: NaN or infinite values")
+    try:
+        data = wrdata.read(path, 2)
+    except wrdata.WrdataError as error:
+        raise EyeError(str(error)) from None
     time, voltage = data[:, 0], data[:, 1]
     if np.any(np.diff(time) < 0):
         raise EyeError(f"{path}: time goes backwards")

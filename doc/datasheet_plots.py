@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import eye  # noqa: E402
 import sample_stats  # noqa: E402
+import wrdata  # noqa: E402
 
 SIGNOFF = "signoff"
 CONFIG = "signoff/tia.toml"
@@ -59,42 +60,17 @@ class DatasheetError(Exception):
 # WRDATA FILES
 def read_curve(path, vectors=1, span=None):
     """Scale and value columns of an ngspice wrdata file of real vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    columns = 2 * vectors
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise DatasheetError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: {len(rows)} points, needs two or more")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{path}: NaN or infinite values")
-
-    # wrdata repeats the scale before every vector
-    scale = data[:, 0]
-    for index in range(1, vectors):
-        if not np.array_equal(data[:, 2 * index], scale):
-            raise DatasheetError(f"{path}: the scale of vector {index + 1} differs from the first")
-    if np.any(np.diff(scale) <= 0):
-        raise DatasheetError(f"{path}: the frequency does not rise from line to line")
+    try:
+        scale, values = wrdata.sweep(path, vectors)
+    except wrdata.WrdataError as error:
+        raise DatasheetError(str(error)) from None
     if span is not None:
         low, high = span
         if abs(scale[0] / low - 1) > 1e-6 or abs(scale[-1] / high - 1) > 1e-6:
             raise DatasheetError(
                 f"{path}: covers {scale[0]:.4g} to {scale[-1]:.4g} Hz, expected {low:.4g} to {high:.4g} Hz"
             )
-    return scale, [data[:, 2 * index + 1] for index in range(vectors)]
+    return scale, values
 
 
 # EYE FOLDING

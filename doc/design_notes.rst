@@ -144,6 +144,20 @@ x2 node as a plain RC
   input current in its bench, and the gain stage's x2 node is taken with the
   follower's input removed. The bandwidth error fell to 0.3% at tt.
 
+Negative input-to-x1 capacitance
+  At ss_hot and ff_hot the model bench stopped, because the extracted
+  capacitance from the input to x1 read -0.4 and -1.7 fF and the parameter
+  check refuses a negative capacitance. It is a fraction of a femtofarad
+  beside 570 fF at the input, left over from the admittance difference. The
+  extraction now takes it as zero where it reads below zero.
+
+Gain-stage check without the follower
+  Once the follower carried Cgs3, the gain stage's block check read 8.8 dB
+  and 31° off at tt, while the closed loop agreed within 0.3%. The model's
+  gain fixture held the gain stage alone, but its transistor fixture is
+  loaded by the follower. The model's fixture now loads the gain stage with
+  the follower model as well, and the check reads 1.1 dB and 4.2°.
+
 Output level falling with the input level
   Lowering the input level lowered the outputs by more, to 0.17 V at tt,
   because out_level in tia_bias hangs from vggl. The R1 replica was

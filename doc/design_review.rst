@@ -410,8 +410,8 @@ requirement was eased.
      - Model bench at every corner.
      - fixed: the model bench checks each block and the loop phase at every
        corner, and the bandwidth error reads 0.07 to 0.83% against the
-       schematic with wire loads, 3 to 7% against the extracted tia
-       (datasheet, Behavioural model)
+       schematic with wire loads, 3 to 7% against the extracted tia (signoff
+       run at commit 7364907, datasheet, Behavioural model)
    * - FC-12
      - medium
      - netgen does not permute cap_cmim's pins, so a CF drawn with its top

@@ -48,7 +48,7 @@ def run(folder, deck, values=None, fixture=None, dut=None):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|ERROR)", line, re.IGNORECASE)]
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{folder}: ngspice failed ({result.returncode}): {(errors or [''])[0][:200]}")
     figures = {}
@@ -92,16 +92,15 @@ def blocks(work, fixture, levels):
     return out
 
 
+RESPONSES = ("input_from_in", "input_from_x1", "gain_from_x1", "gain_from_x2", "follower_from_x2",
+             "follower_from_out", "feedback_from_fb", "feedback_from_in")
+
+
 def responses(work):
-    """The complex responses of the block decks, by name, on side a."""
-    folder = {name: os.path.join(work, name) for name in ("input", "gain", "follower", "feedback")}
+    """The two complex vectors that each block deck writes, by file name."""
     found = {}
-    for name, path, columns in (("input", "input_from_in.txt", 2), ("input", "input_from_x1.txt", 2),
-                                ("gain", "gain_from_x1.txt", 2), ("gain", "gain_from_x2.txt", 2),
-                                ("follower", "follower_from_x2.txt", 2), ("follower", "follower_from_out.txt", 2),
-                                ("feedback", "feedback_from_fb.txt", 2), ("feedback", "feedback_from_in.txt", 2)):
-        frequency, values = extract.load_complex(os.path.join(folder[name], path), columns)
-        found[path[:-4]] = values
+    for name in RESPONSES:
+        frequency, found[name] = extract.load_complex(os.path.join(work, name.split("_")[0], f"{name}.txt"), 2)
     return frequency, found
 
 
@@ -119,8 +118,7 @@ def parameters(figures, levels, frequency, data, noise_frequency, noise_density)
                              data["follower_from_out"][0], data["feedback_from_fb"][0])
     # the follower's own level leaves out the feedback current that it carried in its bench
     third.update(vx2=vx2, vout=vout + third["r3"] * levels["ifb_dc"])
-    w = 2j * np.pi * frequency
-    y_follower = w * (third["cgd3"] + third["cgs3"] * (1 - data["follower_from_x2"][0]))
+    y_follower = extract.follower_input(frequency, third, data["follower_from_x2"][0])
     second = extract.gain_stage(frequency, data["gain_from_x1"][0], data["gain_from_x2"][0], y_follower)
     second.update(vx1=vx1, vx2=vx2)
     for block, values in (("input", first), ("gain", second), ("follower", third), ("feedback", network)):
@@ -241,7 +239,7 @@ def main():
              "rf": (1, "ohm"), "cf": (1e15, "ff")}
     for key, value in p.items():
         name = key.split(".")[1]
-        if name in scale and key != "gain.vx1":
+        if name in scale:
             factor, unit = scale[name]
             out[f"{name}_{unit}"] = value * factor
     out["a_cs"] = p["gain.gm2"] * p["gain.r2"]

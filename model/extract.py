@@ -1,6 +1,10 @@
 import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import wrdata  # noqa: E402
 
 LOW_FREQUENCY = 1e6  # conductances and gains
 CAP_FREQUENCY = 100e6  # capacitances
@@ -14,39 +18,21 @@ class ExtractError(Exception):
     pass
 
 
-def read_numbers(path):
-    if not os.path.isfile(path):
-        raise ExtractError(f"{path}: no such file")
-    try:
-        return np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ExtractError(f"{path}: {error}") from None
-
-
 def load_complex(path, columns):
-    """A wrdata file of complex vectors: frequency, real and imaginary part of each."""
-    data = read_numbers(path)
-    if data.shape[0] < 2 or data.shape[1] != 3 * columns:
-        raise ExtractError(f"{path}: expected {3 * columns} columns of at least two rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ExtractError(f"{path}: NaN or infinite values")
-    frequency = data[:, 0]
-    for column in range(1, columns):
-        if not np.allclose(data[:, 3 * column], frequency, rtol=1e-9):
-            raise ExtractError(f"{path}: columns of different frequencies")
-    if np.any(np.diff(frequency) <= 0):
-        raise ExtractError(f"{path}: frequency does not rise")
-    return frequency, [data[:, 1 + 3 * k] + 1j * data[:, 2 + 3 * k] for k in range(columns)]
+    """A wrdata file of complex vectors on a rising frequency."""
+    try:
+        return wrdata.sweep(path, columns, complex_values=True)
+    except wrdata.WrdataError as error:
+        raise ExtractError(str(error)) from None
 
 
 def load_real(path):
-    """A wrdata file of one real vector: frequency and value."""
-    data = read_numbers(path)
-    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise ExtractError(f"{path}: expected two finite columns of at least two rows")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ExtractError(f"{path}: frequency does not rise")
-    return data[:, 0], data[:, 1]
+    """A wrdata file of one real vector on a rising frequency."""
+    try:
+        frequency, (values,) = wrdata.sweep(path, 1)
+    except wrdata.WrdataError as error:
+        raise ExtractError(str(error)) from None
+    return frequency, values
 
 
 def at(frequency, values, target):
@@ -80,6 +66,7 @@ def input_stage(frequency, z11, z21, z12, z22):
         "r1": 1 / (low["y22"] + low["y12"]).real,
         "cin": (mid["y11"] + mid["y12"]).imag / w,
         "cx1": (mid["y22"] + mid["y12"]).imag / w,
+        # a fraction of a femtofarad, which reads slightly below zero when hot
         "c12": max(0.0, -mid["y12"].imag / w),
         "tau1": (mid["y21"] - mid["y12"]).imag / (w * gm1),
     }
@@ -107,12 +94,12 @@ def gain_stage(frequency, gain, z_x2, y_follower):
 # FOLLOWER
 def follower(frequency, gain, y_input, z_out, y_feedback):
     """Follower from its gain, input admittance and output impedance into the loads and the
-    feedback network, which are taken out again. Returns its parameters and its input admittance."""
+    feedback network, which are taken out again."""
     y_total = 1 / z_out
     y_own = y_total - (1 / LOAD_R + 1j * 2 * np.pi * frequency * LOAD_C) - y_feedback
     forward = gain * y_total
 
-    # the input is Cgd3 to the supply and Cgs3 to the output: jw (Cgd3 + Cgs3 (1 - gain))
+    # the input is Cgd3 to the supply and Cgs3 to the output, as follower_input
     w = omega(POLE_FREQUENCY)
     gain_high, input_high = at(frequency, gain, POLE_FREQUENCY), at(frequency, y_input, POLE_FREQUENCY)
     if gain_high.imag >= 0 or input_high.real >= 0:
@@ -129,6 +116,11 @@ def follower(frequency, gain, y_input, z_out, y_feedback):
         "cgs3": cgs3,
         "cgd3": cgd3,
     }
+
+
+def follower_input(frequency, parameters, gain):
+    """The follower's input admittance at its gain: jw (Cgd3 + Cgs3 (1 - gain))."""
+    return 2j * np.pi * frequency * (parameters["cgd3"] + parameters["cgs3"] * (1 - gain))
 
 
 # FEEDBACK NETWORK

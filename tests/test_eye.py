@@ -289,9 +289,9 @@ def bad_file(tmp_path, kind):
     "kind, message",
     [
         ("missing", "no such file"),
-        ("empty", "empty"),
+        ("empty", "0 points"),
         ("garbled", "not a number"),
-        ("three_columns", "3 columns"),
+        ("three_columns", "expected 2 columns, got 3"),
         ("short", "needs 10.0 to 73.5 ns"),
         ("nan", "NaN"),
         ("flat", "flat"),

@@ -102,7 +102,7 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a file, with the reason for each size beside the device |
-| benches/ | ngspice decks, their shared harness and wire-load includes, and the eye, PRBS7 and sample scripts |
+| benches/ | ngspice decks, their shared harness and wire-load includes, the model's block decks, and the eye, PRBS7, wrdata and sample scripts |
 | sizing/ | table sweep, gm/ID lookup and the sizing script |
 | layout/ | the KLayout script that draws tia and the picture script |
 | model/ | the Verilog-A model, its composition, its block fixtures, the model bench and the parameters of each corner |
