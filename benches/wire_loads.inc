@@ -5,12 +5,13 @@
 * tia does, and the block fixtures of the model take the same values.
 .param cw_in=117f cw_x1=110f cw_x2a=52f cw_x2b=53f cw_outa=75f cw_outb=74f
 
-.subckt tia_wired vdd vss iref ina inb outa outb fba fbb
-xbias vdd vss iref vggl vcas nsink psrc pbleed nfol tia_bias
+.subckt tia_wired vdd vss iref ina inb outa outb fba fbb ocl_en imon
+xbias vdd vss iref vggl vcas nsink psrc pbleed nfol pocl tia_bias
 xinput vdd vss ina inb x1a x1b vggl nsink psrc tia_input
 xgain vdd vss x1a x1b x2a x2b vcas pbleed tia_gain
 xfollower vdd vss x2a x2b outa outb nfol tia_follower
 xfeedback ina inb fba fbb vss tia_feedback
+xocl vdd vss outa outb ina inb ocl_en imon pocl tia_ocl
 
 xcwa ina vss cparasitic c={cw_in}
 xcwb inb vss cparasitic c={cw_in}
