@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-xbias vdd 0 iref vggl vcas nsink psrc pbleed nfol tia_bias
+xbias vdd 0 iref vggl vcas nsink psrc pbleed nfol pocl tia_bias
 xgain vdd 0 x1a x1b x2a x2b vcas pbleed tia_gain
 xfollower vdd 0 x2a x2b outa outb nfol tia_follower
 

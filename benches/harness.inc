@@ -6,6 +6,7 @@ rlb outb vret 250
 cla outa vret 100f
 clb outb vret 100f
 vret vret 0 0
+rmon imon 0 10k
 
 .control
 * VRET

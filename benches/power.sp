@@ -6,12 +6,14 @@
 .include cells/tia_gain.spice
 .include cells/tia_follower.spice
 .include cells/tia_feedback.spice
+.include cells/tia_ocl.spice
 
 * the reference has its own supply, so vdd carries the amplifier alone
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vref_supply vref 0 dc {vdd} pwl(0 0 1u {vdd})
 iref vref iref 100u
-xdut vdd 0 iref ina inb outa outb outa outb tia
+xdut vdd 0 iref ina inb outa outb outa outb ocl_en imon tia
+vocl_en ocl_en 0 dc {vdd} pwl(0 0 1u {vdd})
 .include benches/harness.inc
 
 .control

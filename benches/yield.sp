@@ -5,11 +5,13 @@
 .include cells/tia_gain.spice
 .include cells/tia_follower.spice
 .include cells/tia_feedback.spice
+.include cells/tia_ocl.spice
 .include benches/wire_loads.inc
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-xdut vdd 0 iref ina inb outa outb outa outb tia_wired
+xdut vdd 0 iref ina inb outa outb outa outb ocl_en imon tia_wired
+vocl_en ocl_en 0 {vdd}
 iin inb ina dc 0 ac 1
 .include benches/harness.inc
 

@@ -87,7 +87,7 @@ xmpull_a ia dq vss vss sg13_lv_nmos w=1u l=10u ng=1 ; long, so ia and ib apart m
 xmpull_b ib dq vss vss sg13_lv_nmos w=1u l=10u ng=1
 
 * QUIESCENT REPLICA
-xmq_feed vq pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; one unit, a twentieth of the idle trim current
+xmq_feed vq pocl vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ; about half a unit, small for the idle current's mismatch yet high enough for the pull-downs at ff_hot
 xmq_replica vq vq q_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; as xmgate_a
 xmq_switch q_source vdd vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 

@@ -232,7 +232,8 @@ def op_deck(corner):
 vdd vdd 0 {choice.vdd}
 vref vref 0 {choice.vdd}
 iref vref iref 100u
-xdut vdd 0 iref ina inb outa outb outa outb tia
+xdut vdd 0 iref ina inb outa outb outa outb ocl_en imon tia
+vocl_en ocl_en 0 0
 .control
 op
 let idd = -i(vdd)
