@@ -6,7 +6,8 @@ rlb outb vret 250
 cla outa vret 100f
 clb outb vret 100f
 vret vret 0 0
-rmon imon 0 10k
+vmon_sense imon imon_load 0
+rmon imon_load 0 10k
 
 .control
 * VRET

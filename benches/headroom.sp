@@ -14,6 +14,10 @@ vref_supply vref 0 dc {vdd} pwl(0 0 1u {vdd})
 iref vref iref 100u
 xdut vdd 0 iref ina inb outa outb outa outb ocl_en imon tia_wired
 vocl_en ocl_en 0 dc {vdd} pwl(0 0 1u {vdd})
+
+* PHOTODIODE
+vpd_bias pd_bias 0 dc {vdd} pwl(0 0 1u {vdd})
+iphoto pd_bias ina dc 0
 .include benches/harness.inc
 
 .control
@@ -47,6 +51,12 @@ foreach finger 1 2 3 4 5
 end
 
 * LEAST MARGIN
+* dark, then with 1 mA of average photocurrent on ina
+foreach photo 0 1e-3
+if $photo ne 0
+  alter iphoto dc = $photo
+  op
+end
 let margin = 10
 set least = none
 foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xmb1a_1.nsg13_lv_nmos
@@ -67,6 +77,16 @@ foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xm
 + xbias.xmout_sink_1.nsg13_lv_nmos xbias.xmfollower_replica.nsg13_lv_nmos
 + xbias.xmfollower_copy.nsg13_lv_nmos xbias.xmr2_diode_1.nsg13_lv_pmos
 + xbias.xmr2_copy_1.nsg13_lv_pmos
++ xocl.xmtail.nsg13_lv_pmos xocl.xmia.nsg13_lv_pmos xocl.xmib.nsg13_lv_pmos
++ xocl.xmconvert_a_1.nsg13_lv_nmos xocl.xmconvert_b_1.nsg13_lv_nmos xocl.xmexcess_out_a_1.nsg13_lv_pmos
++ xocl.xmexcess_out_b_1.nsg13_lv_pmos xocl.xmconvert_copy_a_1.nsg13_lv_pmos xocl.xmconvert_copy_b_1.nsg13_lv_pmos
++ xocl.xmselect_tail.nsg13_lv_pmos
++ xocl.xmselect_q.nsg13_lv_pmos xocl.xmpull_a.nsg13_lv_nmos
++ xocl.xmpull_b.nsg13_lv_nmos xocl.xmq_feed.nsg13_lv_pmos
++ xocl.xmtrima_1.nsg13_lv_nmos xocl.xmtrimb_1.nsg13_lv_nmos xocl.xmcopy_a1.nsg13_lv_nmos
++ xocl.xmcopy_b1.nsg13_lv_nmos xocl.xmcopy_a2.nsg13_lv_nmos xocl.xmcopy_b2.nsg13_lv_nmos
++ xocl.xmcopy_diode_a_1.nsg13_lv_pmos xocl.xmcopy_diode_b_1.nsg13_lv_pmos
++ xbias.xmpocl_feed.nsg13_lv_nmos xbias.xmpocl_diode_1.nsg13_lv_pmos
   let m = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
   if m lt margin
     let margin = m
@@ -74,10 +94,15 @@ foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xm
   end
 end
 let margin_mv = margin * 1e3
-
-echo "margin_mv = $&margin_mv"
-echo "i2_ma = $&i2_ma"
-echo "ramp_error_mv = $&ramp_error_mv"
-echo "least margin at $least"
+if $photo eq 0
+  echo "margin_mv = $&margin_mv"
+  echo "i2_ma = $&i2_ma"
+  echo "ramp_error_mv = $&ramp_error_mv"
+  echo "least margin at $least"
+else
+  echo "margin_light_mv = $&margin_mv"
+  echo "least margin with light at $least"
+end
+end
 .endc
 .end
