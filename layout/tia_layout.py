@@ -31,7 +31,7 @@ def resistor_units(devices, cell_devices):
     return sorted(units, key=lambda unit: -sum(microns(piece.l) for piece in unit))
 
 
-def bias_resistors(canvas, devices, cell_devices, y, width_limit):
+def bias_resistors(canvas, devices, cell_devices, y, width_limit, below=()):
     """Long rppd pieces laid on their side in lines; returns each end as (net, x, y) on Metal3."""
     lines = []
     for unit in resistor_units(devices, cell_devices):
@@ -43,11 +43,11 @@ def bias_resistors(canvas, devices, cell_devices, y, width_limit):
                 break
         else:
             lines.append({"units": [unit], "length": length})
-    ends, placed = [], []
+    ends, placed = [], list(below)
     line_y, extent = y, 0.0
     for line in lines:
         # shift a line until none of its ends sits over the Metal3 of an end below
-        for offset in [0.0] + [step * sign for step in (0.7, 1.4, 2.1, 2.8) for sign in (1, -1)]:
+        for offset in [0.0] + [step * sign for step in (0.7, 1.4, 2.1, 2.8, 3.5, 4.2, 4.9) for sign in (1, -1)]:
             xs = []
             x = -line["length"] / 2 + offset
             for unit in line["units"]:
@@ -140,6 +140,107 @@ def feedback(canvas, devices, half, x_inner, y, side):
     return {"input": (at(0.0), low_y), "feedback": (at(span), high_y), "outer": span}
 
 
+# SENSE STRINGS
+def sense_strings(canvas, strings, y, width_limit):
+    """Series strings on their side, each a meander of lines; returns the Metal3 ends and the top."""
+    ends, placed = [], []
+    line_y, extent = y, 0.0
+    for string in strings:
+        length = microns(string[0].l)
+        per_line = max(1, int((width_limit + 1.1) // (length + 1.1)))
+        lines = [string[i:i + per_line] for i in range(0, len(string), per_line)]
+        full = per_line * length + (per_line - 1) * 1.1
+
+        def lefts_of(index, pieces, shift):
+            x0 = -full / 2 + shift + 1.4 * (index % 2)
+            if index % 2:
+                return [x0 + full - length - k * (length + 1.1) for k in range(len(pieces))]
+            return [x0 + k * (length + 1.1) for k in range(len(pieces))]
+
+        def end_xs(shift):
+            first = lefts_of(0, lines[0], shift)[0] - 0.28
+            lefts = lefts_of(len(lines) - 1, lines[-1], shift)
+            last = lefts[-1] + length + 0.28 if (len(lines) - 1) % 2 == 0 else lefts[-1] - 0.28
+            return first, last
+
+        # shift the string until its ends clear the Metal3 of every end below
+        for shift in [0.0] + [step * sign for step in (1.4, 2.8, 4.2, 5.6) for sign in (1, -1)]:
+            if all(abs(a - b) >= 1.0 for a in end_xs(shift) for b in placed):
+                break
+        placed += end_xs(shift)
+        previous = None
+        for index, pieces in enumerate(lines):
+            width = microns(pieces[0].w)
+            centre_y = line_y + width / 2
+            lefts = lefts_of(index, pieces, shift)
+            for k, (piece, x) in enumerate(zip(pieces, lefts)):
+                canvas.place(canvas.pcell("rppd", w=piece.w, l=piece.l, b="0"), x + length, line_y, rotation=90)
+                if k < len(pieces) - 1:
+                    gap_x = x + length if index % 2 == 0 else x - 1.1
+                    canvas.box("Metal1", gap_x + 0.13, centre_y - 0.6, gap_x + 1.1 - 0.13, centre_y + 0.6, piece.nets[1])
+            first_end = lefts[0] - 0.28 if index % 2 == 0 else lefts[0] + length + 0.28
+            last_end = lefts[-1] + length + 0.28 if index % 2 == 0 else lefts[-1] - 0.28
+            if previous is None:
+                ends.append((pieces[0].nets[0], first_end, centre_y))
+            else:
+                # joint to the line below, jogging through the gap since this line sits shifted
+                below_x, below_y = previous
+                gap_y = line_y - STRING_GAP / 2
+                net = pieces[0].nets[0]
+                canvas.box("Metal1", below_x - 0.15, below_y - 0.3, below_x + 0.15, gap_y + 0.15, net)
+                canvas.box("Metal1", min(below_x, first_end) - 0.15, gap_y - 0.15, max(below_x, first_end) + 0.15,
+                           gap_y + 0.15, net)
+                canvas.box("Metal1", first_end - 0.15, gap_y - 0.15, first_end + 0.15, centre_y + 0.3, net)
+            previous = (last_end, centre_y)
+            extent = max(extent, abs(lefts[0]) + 1.0, abs(lefts[-1]) + 1.0, abs(lefts[0] + length) + 1.0,
+                         abs(lefts[-1] + length) + 1.0)
+            line_y += width + STRING_GAP
+        ends.append((string[-1].nets[1], previous[0], previous[1]))
+    for net, x, yy in ends:
+        stack(canvas, net, x, yy, "Metal1", "Metal3")
+    return ends, line_y + 0.6, extent
+
+
+# INTEGRATOR CAPACITORS
+def integrator_caps(canvas, devices, y, columns=3):
+    """MIM units in a common-centroid array; returns the Metal4 buses of the top plates and of vss."""
+    first, second = group(devices, "xcia"), group(devices, "xcib")
+    pitch_x, pitch_y = 27.2, 34.0
+    lines = (len(first) + len(second)) // columns
+    size = microns(first[0].w)
+    x_start = -(columns * pitch_x - (pitch_x - size)) / 2
+    near = first[0].nets[0]
+    buses = {near: [], second[0].nets[0]: [], "vss": []}
+    order = []
+    for line in range(lines):
+        pattern = "ABA" if line in (0, lines - 1) else "BAB"
+        order.append([first.pop(0) if pattern[column] == "A" else second.pop(0) for column in range(columns)])
+    for line, caps in enumerate(order):
+        y0 = y + line * pitch_y
+        low_y = y0 - 1.8
+        canvas.box("Metal4", x_start - 1.0, low_y - 0.5, -x_start + 1.0, low_y + 0.5, "vss")
+        buses["vss"].append(low_y)
+        rises = {}
+        for column, cap in enumerate(caps):
+            x = x_start + column * pitch_x
+            canvas.place(canvas.pcell("cmim", w=cap.w, l=cap.l), x, y0)
+            bottom = x + size / 2 - 6.0
+            canvas.box("Metal5", bottom - 1.0, low_y - 0.6, bottom + 1.0, y0)
+            for offset in (-0.5, 0.5):
+                canvas.via("Via4", bottom + offset, low_y)
+            plate = cap.nets[0]
+            rise = y0 + size + (2.0 if plate == near else 4.5)
+            rises[plate] = rise
+            centre = x + size / 2
+            canvas.box("TopMetal1", centre - 1.05, y0 + size - 1.0, centre + 1.05, rise)
+            canvas.place(canvas.pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                                      vt1_columns=2, vt1_rows=2), centre, rise)
+        for plate, rise in rises.items():
+            canvas.box("Metal4", x_start + size / 2 - 1.0, rise - 0.3, -x_start - size / 2 + 1.0, rise + 0.3, plate)
+            buses[plate].append(rise)
+    return buses, -x_start + 1.0, y + (lines - 1) * pitch_y + size + 5.0
+
+
 def cell_devices(cells, name):
     found, _ = read_cells(cells, name)
     return list(found.values())
@@ -160,24 +261,58 @@ def build(cells, out):
         if dev.group.endswith("_decap") and dev.nets[1] in main_gates:
             decaps.setdefault(main_gates[dev.nets[1]], []).append(dev)
     moved = {dev.name for group_ in decaps.values() for dev in group_}
+    pocl = group(d, "xmpocl_diode")
+    moved |= {dev.name for dev in pocl}
 
     def next_row(name, devices, power):
         nonlocal y
         devices = framed(devices, decaps.get(name, []))
-        rows[name] = MosRow(canvas, name, devices, 0.0, y, power, mirrored=not name.startswith("bias"))
+        rows[name] = MosRow(canvas, name, devices, 0.0, y, power, mirrored=not name.startswith(("bias", "ocl")))
         y = rows[name].top_y + ROW_GAP + 2.3
 
+    # SENSE STRINGS AND BIAS RESISTORS
+    strings = [group(d, "xrbleeda"), group(d, "xrsa"), group(d, "xrsb"), group(d, "xrbleedb")]
+    sense_ends, y, sense_extent = sense_strings(canvas, strings, 1.0, 80.0)
+    degeneration = [d["xrdega"], d["xrdegb"]]
+    resistor_ends, y, extent = bias_resistors(canvas, d, bias + degeneration, y, 72.0,
+                                              below=[x for _, x, _ in sense_ends])
+    resistor_ends += sense_ends
+    extent = max(extent, sense_extent)
+
     # BIAS
-    resistor_ends, y, extent = bias_resistors(canvas, d, bias, 1.0, 72.0)
     y += 2.3
     rest = [dev for dev in bias if dev.model != "rppd" and dev.name not in moved]
     next_row("bias_n", [dev for dev in rest if "nmos" in dev.model], n_power)
     next_row("bias_p", [dev for dev in rest if "pmos" in dev.model], p_power)
 
-    # INPUT STAGE
+    # OFFSET LOOP
+    def pick(*names):
+        return [d[name] for name in names]
+
+    next_row("ocl_n1", pick("xmenable_invn", "xmgate_switch_a", "xmgate_a", "xmpull_a", "xmselect_diode", "xmpull_b",
+                            "xmgate_b", "xmgate_switch_b", "xmq_replica", "xmq_switch"), n_power)
+    converters = interdigitate(group(d, "xmconvert_a"), group(d, "xmconvert_b"))
+    next_row("ocl_n2", pick("xmcopy_switch_a1", "xmcopy_a1", "xmcopy_switch_a2", "xmcopy_a2", "xmenable_shortn")
+             + converters + pick("xmcopy_b2", "xmcopy_switch_b2", "xmcopy_b1", "xmcopy_switch_b1"), n_power)
+    next_row("ocl_p1", pick("xmenable_shortp", "xmsense_capa", "xmia", "xmtail", "xmib", "xmsense_capb"), p_power)
+    next_row("ocl_p2", pick("xmenable_invp") + pocl[:2]
+             + pick("xmselect_a", "xmselect_q", "xmselect_tail", "xmselect_b"), p_power)
+    mirrors = []
+    for half in ("a", "b"):
+        other = "b" if half == "a" else "a"
+        side = (group(d, f"xmconvert_diode_{half}") + group(d, f"xmconvert_copy_{half}")
+                + group(d, f"xmcopy_diode_{half}") + group(d, f"xmcopy_mirror_{other}")
+                + group(d, f"xmexcess_diode_{half}") + group(d, f"xmexcess_out_{half}"))
+        mirrors.append(side if half == "a" else list(reversed(side)))
+    next_row("ocl_p3", mirrors[0] + pocl[2:] + pick("xmq_feed") + mirrors[1], p_power)
+
+    # INPUT STAGE, TRIM SINKS BESIDE MB1
     first, second = common_centroid(group(d, "xmb1a"), group(d, "xmb1b"))
-    next_row("mb1_1", first, n_power)
-    next_row("mb1_2", second, n_power)
+    trims = common_centroid(group(d, "xmtrima"), group(d, "xmtrimb"))
+    switches = common_centroid(group(d, "xmswitcha"), group(d, "xmswitchb"))
+    for name, sinks, trim, switch in (("mb1_1", first, trims[0], switches[0]), ("mb1_2", second, trims[1], switches[1])):
+        half = len(trim) // 2
+        next_row(name, switch[:half] + trim[:half] + [None] + sinks + [None] + trim[half:] + switch[half:], n_power)
     next_row("m1", interdigitate(group(d, "xm1a"), group(d, "xm1b")), n_power)
     first, second = common_centroid(group(d, "xm1pa"), group(d, "xm1pb"))
     next_row("m1p_1", first, p_power)
@@ -205,7 +340,13 @@ def build(cells, out):
     top = rows["mb3"].top_y + 1.0
 
     core = max([abs(row.x0) for row in rows.values()] + [abs(row.x1) for row in rows.values()] + [extent]) + 1.0
-    wire(canvas, d, rows, resistor_ends, core, top)
+
+    # INTEGRATOR CAPACITORS OVER THE ROWS
+    buses, array_x, _ = integrator_caps(canvas, d, rows["bias_n"].bottom_y + 2.0)
+    core = max(core, array_x + 1.0)
+    for bus_y in buses.pop("vss"):
+        canvas.box("Metal4", -core - 1.75, bus_y - 0.5, core + 1.75, bus_y + 0.5, "vss")
+    wire(canvas, d, rows, resistor_ends, core, top, buses)
     canvas.check_spacing()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     canvas.layout.write(out)
@@ -232,11 +373,13 @@ class Lanes:
 
 def users(row, net):
     if isinstance(row, MosRow):
+        if net == row.power[0] and row.narrow:
+            return [row.x0, row.x1]
         return [x for pin_net, x, _, _ in row.pins if pin_net == net]
     return [row.x0, row.x1] if net in row.sd or net in row.above else []
 
 
-def wire(canvas, d, rows, resistor_ends, core, top):
+def wire(canvas, d, rows, resistor_ends, core, top, buses):
     r = rows
     order = list(r)
     lanes = Lanes()
@@ -273,10 +416,20 @@ def wire(canvas, d, rows, resistor_ends, core, top):
         link(f"x2{half}", side * 13.0, ["loads", "m2", "m3"])
     done = {net for net, _, _, _ in links}
 
-    # BIAS NETS
+    # BIAS AND OFFSET-LOOP NETS
     link("iref", 0.0, ["bias_n"], [(None, 0.3)])
+    for net in ("ocl_en", "imon"):
+        names = [name for name in order if users(r[name], net)]
+        xs = users(r[names[0]], net)
+        link(net, sum(xs) / len(xs), names, [(None, 0.3)])
+    for net, ys in buses.items():
+        names = [name for name in order if users(r[name], net)]
+        xs = users(r[names[0]], net)
+        link(net, sum(xs) / len(xs), names, [(None, yy) for yy in ys])
+    done |= {"ocl_en", "imon"} | set(buses)
     nets = []
-    for row in (r["bias_p"], r["bias_n"]):
+    homes = [r["bias_p"], r["bias_n"]] + [r[name] for name in order if name.startswith("ocl")] + [r["mb1_1"]]
+    for row in homes:
         for net, x, _, kind in row.pins:
             if net not in nets:
                 nets.append(net)
@@ -284,7 +437,7 @@ def wire(canvas, d, rows, resistor_ends, core, top):
         names = [name for name in order if users(r[name], net)]
         if net in done or net in port_nets or len(names) < 2:
             continue
-        home = r["bias_p"] if users(r["bias_p"], net) else r["bias_n"]
+        home = next(row for row in homes if users(row, net))
         xs = users(home, net)
         link(net, sum(xs) / len(xs), names)
 
@@ -305,6 +458,8 @@ def wire(canvas, d, rows, resistor_ends, core, top):
         for _, yy in extra:
             if yy in (0.3, top):
                 canvas.label("Metal3", net, x, yy)
+            elif yy in buses.get(net, ()):
+                canvas.via("Via3", x, yy)
 
     # FEEDBACK
     for side, half in ((-1, "a"), (1, "b")):

@@ -137,7 +137,7 @@ def pack(requests, slots_from, pitch):
         slot = 0
         while True:
             y = slots_from + slot * pitch
-            if limit is not None and y > limit:
+            if limit is not None and y > limit + 1e-6:
                 raise RuntimeError(f"net {net} finds no track below {limit:.2f}")
             if all(not (x0 < b1 + 0.6 and b0 < x1 + 0.6) for s, b0, b1 in taken if s == slot):
                 break
@@ -163,8 +163,12 @@ class MosRow:
                 widths.append(1.0 if item == "gap" else None)
                 continue
             widths.append(microns(item.l) + 0.68)
-        dummy_l = next(microns(d.l) for d in devices if isinstance(d, Device))
+        array = devices[devices.index(None) + 1:] if None in devices else devices
+        dummy_l = next(microns(d.l) for d in array if isinstance(d, Device))
         self.dummy_w = min(microns(d.w) for d in devices if isinstance(d, Device))
+        # A body too narrow for two tracks leaves no room for a rail track across the row, so the
+        # rail's strips drop to the tap on Metal1 instead.
+        self.narrow = self.dummy_w < 0.4 + TRACK_PITCH + 0.5
         widths = [w if w is not None else dummy_l + 0.68 for w in widths]
         total = sum(widths) + gap * (len(widths) - 1)
         x = x_center - total / 2
@@ -215,8 +219,11 @@ class MosRow:
                 canvas.box("Metal1", left - 0.08, top - 0.1, right + 0.08, top + 0.58, rail)
             elif diode:
                 canvas.box("Metal1", contact - 0.18, top - 0.1, right + 0.08, top + 0.58, drain)
-            self.pins.append((source, left, width, "sd"))
-            self.pins.append((drain, right, width, "sd"))
+            for net, strip in ((source, left), (drain, right)):
+                if self.narrow and net == rail:
+                    canvas.box("Metal1", strip - 0.08, self.y - 1.0, strip + 0.08, self.y + 0.1, net)
+                else:
+                    self.pins.append((net, strip, width, "sd"))
             if device is None:
                 continue
             self.pins.append((gate_net, contact, width, "gate"))
@@ -236,7 +243,7 @@ class MosRow:
                     x0, x1, limit = spans[(net, kind)]
                     spans[(net, kind)] = (min([x0] + xs), max([x1] + xs), limit)
         self.sd, self.gate = {}, {}
-        reserved = [net for net in self.power if (net, "sd") in spans]
+        reserved = [] if self.narrow else [net for net in self.power if (net, "sd") in spans]
         requests = [(net, self.x0 - 0.5, self.x1 + 0.5, None) for net in reserved]
         others = sorted((limit, x0, net) for (net, kind), (x0, x1, limit) in spans.items()
                         if kind == "sd" and net not in reserved)
@@ -248,7 +255,7 @@ class MosRow:
         else:
             placed = pack(requests, self.y + 0.4, TRACK_PITCH)
         for net, y in placed.items():
-            if net not in reserved and y > self.y + spans[(net, "sd")][2] - 0.5:
+            if net not in reserved and y > self.y + spans[(net, "sd")][2] - 0.5 + 1e-6:
                 raise RuntimeError(f"{self.name}: net {net} finds no track inside its devices")
             x0, x1 = spans[(net, "sd")][:2]
             self.sd[net] = Track(net, y, x0 - 0.3, x1 + 0.3)
@@ -289,7 +296,7 @@ class MosRow:
             canvas.via("Via1", x, self.tap.y)
             x += 1.5
         if self.kind == "p":
-            canvas.box("pSD", self.x0 - 0.18, self.y - 0.3, self.x1 + 0.18, self.y + self.dummy_w + 0.3)
+            canvas.box("pSD", self.x0 - 0.18, self.y - 0.3, self.x1 + 0.18, self.y + self.top_of_bodies + 0.3)
             canvas.box("NWell", self.x0 - 0.8, tap_y - 0.4, self.x1 + 0.8, self.y + self.top_of_bodies + 0.31)
         self.bottom_y = tap_y - 0.4
 

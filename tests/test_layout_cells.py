@@ -44,7 +44,7 @@ def test_missing_cell_fails():
 
 def test_project_cells_flatten():
     devices, ports = read_cells(os.path.join(ROOT, "cells"), "tia")
-    assert ports == ["vdd", "vss", "iref", "ina", "inb", "outa", "outb", "fba", "fbb"]
+    assert ports == ["vdd", "vss", "iref", "ina", "inb", "outa", "outb", "fba", "fbb", "ocl_en", "imon"]
     assert devices["xcfa"].nets == ["fba", "ina"]
     assert devices["xcfb"].nets == ["fbb", "inb"]
 
