@@ -369,14 +369,35 @@ Layout
   clears the others. It passes DRC and LVS in signoff/tia_layout.toml, with
   334 devices matched (22 dummies dropped). Where it departs from the plan:
 
-  - The cell is 137 by 181 µm (24,673 µm²) against the 150 by 150 µm
-    target, since every group is its own full-width row.
+  - The amplifier alone was 137 by 181 µm (24,673 µm²). With the
+    offset-cancellation loop the cell is 143 by 284 µm (40,713 µm², signoff
+    run signoff/tia_layout.toml at commit dfeee7c), since every group is its
+    own full-width row.
   - Each half's RF strings stand on its own outer side next to its CF, so
     the RF pair is not interleaved. The R1 strings are interleaved and R2a
     and R2b sit at the ends of the load row.
   - vdd and vss run as vertical straps on Metal3 and Metal4 beside the core,
     and the decoupling capacitors sit at the ends of the rows whose gates
     they hold.
+
+  The offset-cancellation loop is placed as follows:
+
+  - The trim sinks and their switches share the two MB1 rows, common
+    centroid over both rows and split to either side of MB1.
+  - The integrator, converters, selector, replica, monitor mirrors, enable
+    devices and the six pocl diodes fill five rows between the bias and the
+    input stage. The pocl diodes sit with the loop's tails, which also
+    keeps the bias row at its former width.
+  - The sense and bleed strings lie on their side below the bias
+    resistors, each string a meander of lines.
+  - The twelve MIM units form a 3 by 4 common-centroid array over the bias
+    and loop rows. Each plate leaves the MIM on a stub to its via stack,
+    and Metal4 buses carry ia, ib and vss.
+
+  With the loop drawn, the extraction holds 2801 fF of wiring (same run),
+  and the ac bench on the extracted tia gives 62.12 dBΩ and 1.588 GHz at tt
+  (``signoff sim`` at commit dfeee7c with ocl_en tied high and imon held at
+  0 V).
 
   In the extraction at commit cb0ad13 the wiring is 1435 fF in all. Each input carries about 117 fF,
   x1 about 110 fF (44 fF of it to vdd), x2 about 52 fF and each output about
@@ -385,6 +406,19 @@ Layout
   at commit a0a787b the bandwidth falls by about 10% (1.81 to 1.62 GHz at
   tt, 1.25 to 1.14 GHz at ss_hot), while the transimpedance and
   the noise barely move.
+
+Loop layout failures
+  - The pocl feed in tia_bias is 1 µm wide, too narrow for a track above
+    the row's rail track, so the bias row found no track for pocl. In a row
+    with such a device the rail strips now drop to the tap on Metal1 and
+    the row keeps no rail track.
+  - KLayout's DRC found pSD.b notches in pMOS rows of mixed widths, since
+    the drawn pSD ended at the narrowest body. It now covers the tallest.
+  - The six pocl diodes (2 µm by 10 µm) widened the bias pMOS row to
+    119 µm and so the whole core. They moved to the loop rows.
+  - A string's end and a bias resistor's end met on Metal3 (vss against
+    sa). Each string now shifts until its ends clear every end below, as
+    the bias resistor lines already did.
 
 Planted CF fault
   With CF left out of both halves (the fault patch on a copy of commit
