@@ -27,7 +27,9 @@ let sense_mag = mag(sense_t)
 let sense_phase = 180 / pi * cph(sense_t)
 meas ac sense_crossover when sense_mag=1 fall=1
 meas ac sense_phase_at find sense_phase at=sense_crossover
-let sense_margin = 180 + sense_phase_at
+* the phase is taken in (-360, 0], so a loop with positive feedback reads negative
+let sense_wrapped = sense_phase_at - 360 * (sense_phase_at gt 0)
+let sense_margin = 180 + sense_wrapped
 set pm_sense = $&sense_margin
 alter @isensea[acmag] = 0
 alter @isenseb[acmag] = 0
