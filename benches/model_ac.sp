@@ -3,7 +3,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-xdut vdd 0 iref ina inb outa outb outa outb dut
+xdut vdd 0 iref ina inb outa outb outa outb vdd dut
 iin inb ina dc 0 ac 1
 isingle 0 ina dc 0 ac 0
 .include benches/harness.inc

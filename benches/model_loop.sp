@@ -3,7 +3,9 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-xdut vdd 0 iref ina inb outa outb fba fbb dut
+* The offset loop is disabled, since the probes do not break its path from
+* the outputs to the inputs, and below its corner it takes the loop gain.
+xdut vdd 0 iref ina inb outa outb fba fbb 0 dut
 
 * LOOP PROBES
 vloopa fba outa dc 0 ac 0

@@ -17,6 +17,7 @@ import params  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 CHECK_LOW, CHECK_HIGH = 1e6, 10e9
+LOOP_LOW, LOOP_HIGH = 100.0, 1e6  # the offset loop's own band, a decade around its corners
 EYE_STEP = 10e-12
 EYE_DURATION = 73.5e-9
 EYE_SEED = 7
@@ -66,9 +67,25 @@ def need(figures, name, folder):
 
 
 # DEVICES UNDER TEST
+# imon runs into a 0 V source
 def dut_of(cell, extra=""):
-    return (f"{extra}.subckt dut vdd vss iref ina inb outa outb fba fbb\n"
-            f"x1 vdd vss iref ina inb outa outb fba fbb {cell}\n.ends dut\n")
+    return (f"{extra}.subckt dut vdd vss iref ina inb outa outb fba fbb ocl_en\n"
+            f"x1 vdd vss iref ina inb outa outb fba fbb ocl_en imon {cell}\nvimon imon vss 0\n.ends dut\n")
+
+
+def open_ocl(netlist, path):
+    """The netlist's tia_ocl as tia_ocl_open, with the integrator nodes ia and ib as pins."""
+    with open(netlist) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt\s+tia_ocl\s+([^\n]*)\n(.*?)^\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{netlist}: no subcircuit tia_ocl")
+    body = match.group(2)
+    for net in ("ia", "ib"):
+        if not re.search(rf"\s{net}(?=\s)", body):
+            raise BenchError(f"{netlist}: tia_ocl has no net {net}")
+    with open(path, "w") as handle:
+        handle.write(f".subckt tia_ocl_open {match.group(1).strip()} ia ib\n{body}.ends tia_ocl_open\n")
 
 
 def model_files(work):
@@ -94,19 +111,32 @@ def blocks(work, fixture, levels):
 
 RESPONSES = ("input_from_in", "input_from_x1", "gain_from_x1", "gain_from_x2", "follower_from_x2",
              "follower_from_out", "feedback_from_fb", "feedback_from_in")
+OCL_RESPONSES = ("ocl_from_out", "ocl_from_i", "ocl_from_cm", "ocl_trim_250", "ocl_trim_1000")
 
 
-def responses(work):
+def responses(work, names=RESPONSES):
     """The two complex vectors that each block deck writes, by file name."""
     found = {}
-    for name in RESPONSES:
+    for name in names:
         frequency, found[name] = extract.load_complex(os.path.join(work, name.split("_")[0], f"{name}.txt"), 2)
     return frequency, found
 
 
-def parameters(figures, levels, frequency, data, noise_frequency, noise_density):
+def offset_loop(work, fixture, levels):
+    """The offset loop's block deck, its loop-band responses, the input node's and the trim sweep."""
+    folder = os.path.join(work, "ocl")
+    figures = run(folder, "model_ocl.sp", levels, fixture=fixture)
+    frequency, loop = responses(work, OCL_RESPONSES)
+    input_frequency, (input_a, input_b) = extract.load_complex(os.path.join(folder, "ocl_from_in.txt"), 2)
+    level, (trim, trim_raised) = extract.load_real_columns(os.path.join(folder, "ocl_trim.txt"), 2)
+    return {"figures": figures, "frequency": frequency, "loop": loop, "input_frequency": input_frequency,
+            "input": {"ocl_from_in": (input_a, input_b)}, "level": level, "trim": trim, "trim_raised": trim_raised}
+
+
+def parameters(figures, levels, frequency, data, noise_frequency, noise_density, loop):
     p = {"supply.idd": 1e-3 * (figures["input"]["idd_bias_ma"] + figures["input"]["idd_block_ma"]
-                               + figures["gain"]["idd_block_ma"] + figures["follower"]["idd_block_ma"]) - IREF,
+                               + figures["gain"]["idd_block_ma"] + figures["follower"]["idd_block_ma"]
+                               + need(loop["figures"], "idd_block_ma", "ocl")) - IREF,
          "supply.iref_nom": IREF, "supply.viref": need(figures["input"], "viref_v", "input")}
     vin, vx1, vx2, vout = (levels[f"{name}_dc"] for name in ("vin", "vx1", "vx2", "vout"))
     first = extract.input_stage(frequency, data["input_from_in"][0], data["input_from_in"][1],
@@ -121,14 +151,21 @@ def parameters(figures, levels, frequency, data, noise_frequency, noise_density)
     y_follower = extract.follower_input(frequency, third, data["follower_from_x2"][0])
     second = extract.gain_stage(frequency, data["gain_from_x1"][0], data["gain_from_x2"][0], y_follower)
     second.update(vx1=vx1, vx2=vx2)
-    for block, values in (("input", first), ("gain", second), ("follower", third), ("feedback", network)):
+    sense, node, common = loop["loop"]["ocl_from_out"], loop["loop"]["ocl_from_i"], loop["loop"]["ocl_from_cm"]
+    fourth = extract.offset_loop(loop["frequency"], sense[0], sense[1], node[0], common[0],
+                                 loop["loop"]["ocl_trim_250"][1], loop["input_frequency"],
+                                 loop["input"]["ocl_from_in"][0], loop["level"], loop["trim"], loop["trim_raised"],
+                                 need(loop["figures"], "vi_idle_v", "ocl"), levels["vin_dc"])
+    for block, values in (("input", first), ("gain", second), ("follower", third), ("feedback", network),
+                          ("ocl", fourth)):
         p.update({f"{block}.{name}": float(value) for name, value in values.items()})
     return params.check(p)
 
 
-def block_errors(frequency, transistors, model):
-    """Worst magnitude (dB) and phase (deg) error of each block's responses over 1 MHz to 10 GHz."""
-    band = (frequency >= CHECK_LOW * (1 - 1e-9)) & (frequency <= CHECK_HIGH * (1 + 1e-9))
+def block_errors(frequency, transistors, model, low=CHECK_LOW, high=CHECK_HIGH):
+    """Worst magnitude (dB) and phase (deg) error of each block's responses over the band, 1 MHz to
+    10 GHz unless given."""
+    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     worst = {}
     for name, values in transistors.items():
         block = name.split("_")[0]
@@ -166,12 +203,14 @@ def main():
     levels = levels_of(os.path.join(work, "blocks"), transistor_fixture)
     figures = blocks(os.path.join(work, "blocks"), transistor_fixture, levels)
     frequency, measured = responses(os.path.join(work, "blocks"))
+    open_ocl(os.environ["SIGNOFF_NETLIST"], os.path.join(work, "ocl_open.inc"))
+    loop = offset_loop(os.path.join(work, "blocks"), transistor_fixture + [os.path.join(work, "ocl_open.inc")], levels)
     schematic = dut_of("tia_wired", f".include {os.path.join(ROOT, 'benches', 'wire_loads.inc')}\n")
     noise = run(os.path.join(work, "noise_schematic"), "model_noise.sp", dut=schematic)
     noise_frequency, noise_density = extract.load_real(os.path.join(work, "noise_schematic", "noise_density.txt"))
 
     # PARAMETERS
-    p = parameters(figures, levels, frequency, measured, noise_frequency, noise_density)
+    p = parameters(figures, levels, frequency, measured, noise_frequency, noise_density, loop)
     heading = [f"generated by model/bench.py from block simulations at corner {os.environ.get('SIGNOFF_CORNER')}"]
     params.write(p, os.path.join(work, "params.txt"), heading)
     params.write_models(params.load(os.path.join(work, "params.txt")), os.path.join(work, "params.inc"), heading)
@@ -180,7 +219,11 @@ def main():
     model_fixture = [os.path.join(ROOT, "model", "tia_blocks.spice"), os.path.join(work, "params.inc")]
     blocks(os.path.join(work, "blocks_model"), model_fixture, levels)
     _, modelled = responses(os.path.join(work, "blocks_model"))
+    loop_model = offset_loop(os.path.join(work, "blocks_model"), model_fixture, levels)
     errors = block_errors(frequency, measured, modelled)
+    errors.update(block_errors(loop["input_frequency"], loop["input"], loop_model["input"]))
+    loop_errors = block_errors(loop["frequency"], loop["loop"], loop_model["loop"], LOOP_LOW, LOOP_HIGH)
+    knots = [tuple(p[f"ocl.{name}{k}"] for name in ("tv", "ti", "tg")) for k in range(params.KNOTS)]
 
     # CLOSED LOOP
     # The model is compared with tia_amp and tia_feedback as schematics with the bench's wire loads
@@ -192,6 +235,8 @@ def main():
     loop_model = run(os.path.join(work, "loop_model"), "model_loop.sp", dut=model_dut)
     loop_schematic = run(os.path.join(work, "loop_schematic"), "model_loop.sp", dut=schematic)
     noise_model = run(os.path.join(work, "noise_model"), "model_noise.sp", dut=model_dut)
+    low_model = run(os.path.join(work, "low_model"), "model_low.sp", dut=model_dut)
+    low_schematic = run(os.path.join(work, "low_schematic"), "model_low.sp", dut=schematic)
 
     # EYE
     eye_folder = os.path.join(work, "eye_model")
@@ -227,6 +272,22 @@ def main():
         "eye_noise_density_parthz": density * 1e12,
     }
     out["loop_phase_error_deg"] = abs(out["pm_dm_deg"] - out["pm_dm_schematic_deg"])
+
+    # OFFSET LOOP
+    for state in ("dark", "light"):
+        out[f"low_{state}_khz"] = need(low_model, f"low_{state}_khz", "low_model")
+        out[f"low_{state}_schematic_khz"] = need(low_schematic, f"low_{state}_khz", "low_schematic")
+    out["low_corner_error_pct"] = max(abs(out[f"low_{state}_khz"] / out[f"low_{state}_schematic_khz"] - 1) * 100
+                                      for state in ("dark", "light"))
+    out["ocl_loop_mag_error_db"] = max(magnitude for magnitude, _ in loop_errors.values())
+    out["ocl_loop_phase_error_deg"] = max(phase for _, phase in loop_errors.values())
+    out["trim_gm_fit_error_pct"] = 100 * extract.trim_fit_error(loop["level"], loop["trim"], knots)
+    out["gm_t_dark_ms"], out["gm_t_250_ms"], out["gm_t_1000_ms"] = (1e3 * knots[k][2] for k in (0, 2, 4))
+    out["gm_i_us"] = 1e6 * p["ocl.gmi"]
+    out["c_i_pf"] = 1e12 * p["ocl.ci"]
+    out["sense_pole_mhz"] = 1e-6 * p["ocl.fs"]
+    out["trim_idle_ua"] = 1e6 * p["ocl.ti0"]
+    out["select_width_mv"] = 1e3 * p["ocl.dsel"]
     out["power_mw"] = p["supply.idd"] * float(os.environ.get("SIGNOFF_VDD", "nan")) * 1e3
     for block, (magnitude, phase) in errors.items():
         out[f"{block}_mag_error_db"] = magnitude

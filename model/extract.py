@@ -35,6 +35,14 @@ def load_real(path):
     return frequency, values
 
 
+def load_real_columns(path, columns):
+    """A wrdata file of real vectors on a rising scale (a frequency or a swept level)."""
+    try:
+        return wrdata.sweep(path, columns)
+    except wrdata.WrdataError as error:
+        raise ExtractError(str(error)) from None
+
+
 def at(frequency, values, target):
     """Value at a frequency point of the sweep."""
     index = int(np.argmin(np.abs(np.log(frequency / target))))
@@ -157,3 +165,110 @@ def band_density(white, rise, low=10e6, high=1e9):
     """Density of one input's noise over the band, as a white source of equal power."""
     mean_square = (high ** 3 - low ** 3) / (3 * (high - low)) / NOISE_REFERENCE ** 2
     return float(np.sqrt(white ** 2 + rise ** 2 * mean_square))
+
+
+# OFFSET LOOP
+OCL_LOW = 100.0  # integrator conductances, well under the loop's corners
+OCL_CAP = 10e3  # integrator capacitance
+OCL_SENSE = 1e6  # sense pole, from its phase at the top of the loop's band
+INPUT_LOW = 1e6  # trim sinks' Miller branch, from their input admittance
+INPUT_HIGH = 1e9  # trim sinks' own drain capacitance
+TRIM_KNOTS = (60e-6, 250e-6, 600e-6, 1e-3, 2e-3)  # above the idle current
+TRIM_RAISE = 10e-3  # ina step of the second trim sweep in benches/model_ocl.sp
+SELECT_LEAST = 1e-3  # narrowest soft minimum of the selector
+
+
+def hermite(v, knots):
+    """Trim current on the table of (level, current, slope) knots: cubic Hermite between them,
+    exponential below the first and linear above the last, as tia_ocl_va."""
+    v = np.asarray(v, dtype=float)
+    out = np.empty_like(v)
+    (v0, i0, g0), (vn, i_n, gn) = knots[0], knots[-1]
+    below, above = v < v0, v >= vn
+    out[below] = i0 * np.exp(g0 / i0 * (v[below] - v0))
+    out[above] = i_n + gn * (v[above] - vn)
+    for (va, ia, ga), (vb, ib, gb) in zip(knots, knots[1:]):
+        inside = (v >= va) & (v < vb)
+        h = vb - va
+        t = (v[inside] - va) / h
+        out[inside] = ((2 * t ** 3 - 3 * t ** 2 + 1) * ia + (t ** 3 - 2 * t ** 2 + t) * h * ga
+                       + (-2 * t ** 3 + 3 * t ** 2) * ib + (t ** 3 - t ** 2) * h * gb)
+    return out
+
+
+def trim_knots(level, trim, idle_level):
+    """Knots at the idle level and at each current of TRIM_KNOTS, with the sweep's own slope."""
+    if idle_level <= level[0] or idle_level >= level[-1]:
+        raise ExtractError(f"idle level {idle_level:.4g} V outside the trim sweep")
+    slope = np.gradient(trim, level)
+    rising = level >= idle_level
+    top = float(np.interp(idle_level, level, trim))
+    if trim[-1] < TRIM_KNOTS[-1]:
+        raise ExtractError(f"the trim sweep reaches {1e6 * trim[-1]:.4g} uA, short of {1e6 * TRIM_KNOTS[-1]:.4g} uA")
+    end = int(np.argmax(rising & (trim >= TRIM_KNOTS[-1]))) + 1
+    span = slice(int(np.argmax(rising)), end)
+    if np.any(slope[span] <= 0) or top <= 0 or top >= TRIM_KNOTS[0]:
+        raise ExtractError("the trim current does not rise from the idle level through the knots")
+    knots = [(float(idle_level), top, float(np.interp(idle_level, level, slope)))]
+    for current in TRIM_KNOTS:
+        at_level = float(np.interp(current, trim[span], level[span]))
+        knots.append((at_level, current, float(np.interp(at_level, level, slope))))
+    return knots
+
+
+def select_width(apart, share):
+    """Width of the soft minimum 0.5 (a + b - sqrt((a - b)^2 + width^2)) that gives the upper
+    side this share of the pull-downs' slope with the sides this far apart."""
+    if not 0 <= share < 0.5 or apart <= 0:
+        raise ExtractError(f"upper side's share {share:.4g} of the common-mode slope at {1e3 * apart:.4g} mV apart")
+    return max(SELECT_LEAST, apart * np.sqrt(1 / (1 - 2 * share) ** 2 - 1))
+
+
+def offset_loop(frequency, sense_a, sense_b, node_diff, node_cm, node_250, input_frequency, input_admittance,
+                level, trim, trim_raised, idle_level, vin):
+    """tia_ocl from its block bench: the sense pair's short-circuit currents per volt on the
+    outputs (differential drive, so the outputs are 2 V apart), the integrator node's admittance
+    under differential and common drive and with ia alone at 250 uA of trim, the admittance at
+    ina, and the trim current against the level of ia with ina at its level and 10 mV above."""
+    low_diff = at(frequency, node_diff, OCL_LOW)
+    gmi = -at(frequency, (sense_a - sense_b) / 2, OCL_LOW).real
+    if gmi <= 0:
+        raise ExtractError(f"integrator transconductance {gmi:.4g} S: the sense pair drives the wrong way")
+    lag = -np.angle(at(frequency, -(sense_a - sense_b) / 2, OCL_SENSE))
+    if not 0 < lag < np.pi / 2:
+        raise ExtractError(f"sense phase of {np.degrees(-lag):.2f} deg at {OCL_SENSE:.3g} Hz")
+    ci = at(frequency, node_diff, OCL_CAP).imag / omega(OCL_CAP)
+    gcm = at(frequency, node_cm, OCL_LOW).real - low_diff.real
+    if ci <= 0 or gcm <= 0:
+        raise ExtractError(f"integrator capacitance {ci:.4g} F, common-mode conductance {gcm:.4g} S")
+
+    knots = trim_knots(level, trim, idle_level)
+    share = max(0.0, (at(frequency, node_250, OCL_LOW).real - low_diff.real) / gcm)
+    width = select_width(knots[2][0] - idle_level, share)
+    output = (trim_raised - trim) / TRIM_RAISE
+    g_idle = float(np.interp(idle_level, level, output))
+    g_full = float(np.interp(knots[4][0], level, output))
+    lam = max(0.0, (g_full - g_idle) / (knots[4][1] - knots[0][1]))
+
+    low, high = at(input_frequency, input_admittance, INPUT_LOW), at(input_frequency, input_admittance, INPUT_HIGH)
+    cd = high.imag / omega(INPUT_HIGH)
+    cm = low.imag / omega(INPUT_LOW) - cd
+    if high.real <= low.real or cm <= 0:
+        raise ExtractError(f"input admittance {low:.4g} S at {INPUT_LOW:.3g} Hz, {high:.4g} S at {INPUT_HIGH:.3g} Hz: "
+                           "no Miller branch")
+    out = {"vin": vin, "vi": idle_level, "gmi": gmi, "fs": OCL_SENSE / np.tan(lag), "ci": ci,
+           "go": max(0.0, low_diff.real), "gcm": gcm, "dsel": width,
+           "lam": lam, "gdt": max(0.0, g_idle - lam * knots[0][1]), "cd": max(0.0, cd), "cm": cm,
+           "rm": 1 / (high.real - low.real)}
+    for number, (v, i, g) in enumerate(knots):
+        out.update({f"tv{number}": v, f"ti{number}": i, f"tg{number}": g})
+    return out
+
+
+def trim_fit_error(level, trim, knots, top=1.5e-3):
+    """Worst relative error of the table's slope against the sweep's, from the idle level to top."""
+    slope = np.gradient(trim, level)
+    inside = (level >= knots[0][0]) & (trim <= top)
+    fine = 1e-6
+    modelled = (hermite(level[inside] + fine, knots) - hermite(level[inside] - fine, knots)) / (2 * fine)
+    return float(np.max(np.abs(modelled / slope[inside] - 1)))

@@ -9,11 +9,17 @@ MODULES = {
     "gain": ("tia_gain_va", ("vx1", "vx2", "gm2", "fm2", "r2", "cx2")),
     "follower": ("tia_follower_va", ("vx2", "vout", "gm3", "tau3", "r3", "cout", "cgs3", "cgd3")),
     "feedback": ("tia_feedback_va", ("rf", "cf", "cfb", "cfin")),
+    "ocl": ("tia_ocl_va", ("vin", "vi", "gmi", "fs", "ci", "go", "gcm", "dsel",
+                           "tv0", "ti0", "tg0", "tv1", "ti1", "tg1", "tv2", "ti2", "tg2",
+                           "tv3", "ti3", "tg3", "tv4", "ti4", "tg4", "tv5", "ti5", "tg5",
+                           "lam", "gdt", "cd", "cm", "rm")),
 }
+KNOTS = 6  # trim table of the offset loop, tv0 (the idle level) upwards
 
 # levels and the feedback's DC current may take any sign; every other parameter is positive, or zero where listed
-LEVELS = {"vin", "vx1", "vx2", "vout", "viref", "ifb"}
-MAY_BE_ZERO = {"c12", "tau1", "in_white", "in_rise", "tau3", "cgs3", "cgd3", "cfb", "cfin", "cin", "cx1", "cx2", "cout", "cf", "gs"}
+LEVELS = {"vin", "vx1", "vx2", "vout", "viref", "ifb", "vi"} | {f"tv{k}" for k in range(KNOTS)}
+MAY_BE_ZERO = {"c12", "tau1", "in_white", "in_rise", "tau3", "cgs3", "cgd3", "cfb", "cfin", "cin", "cx1", "cx2", "cout", "cf", "gs",
+               "go", "lam", "gdt", "cd", "cm"}
 
 
 class ParameterError(Exception):
@@ -33,6 +39,10 @@ def check(params):
                 continue
             if value < 0 or (value == 0 and name not in MAY_BE_ZERO):
                 raise ParameterError(f"{key} must be positive, got {value}")
+    knots = [(params[f"ocl.tv{k}"], params[f"ocl.ti{k}"]) for k in range(KNOTS)]
+    for (v_low, i_low), (v_high, i_high) in zip(knots, knots[1:]):
+        if not (v_high > v_low and i_high > i_low):
+            raise ParameterError("the offset loop's trim knots must rise in level and current")
     known = {f"{block}.{name}" for block, (_, names) in MODULES.items() for name in names}
     unknown = sorted(set(params) - known)
     if unknown:

@@ -128,3 +128,107 @@ module tia_feedback_va(fba, fbb, ina, inb, vss);
     I(inb, vss) <+ cfin * ddt(V(inb, vss));
   end
 endmodule
+
+// OFFSET LOOP
+// The integrator levels ia and ib are pins, so that a block bench can hold them as it holds the
+// transistors' nodes. The trim current is a table of (level, current, slope) knots joined by cubic
+// Hermite pieces, so gm_t follows the trim current.
+module tia_ocl_va(outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss);
+  inout outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss;
+  electrical outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss;
+  electrical sa, sb, ma, mb;
+  parameter real vin = 0.3;                       // input level of the block bench
+  parameter real vi = 0.33;                       // integrator level at idle
+  parameter real gmi = 500n from (0:inf);         // sense pair, difference current per volt
+  parameter real fs = 3M from (0:inf);            // sense pole
+  parameter real ci = 6p from (0:inf);            // integrator capacitance, each side
+  parameter real go = 0 from [0:inf);             // integrator node conductance
+  parameter real gcm = 1u from (0:inf);           // pull-downs per volt on the lower side
+  parameter real dsel = 5m from (0:inf);          // width of the selector's soft minimum
+  parameter real tv0 = 0.33;
+  parameter real ti0 = 10u from (0:inf);          // idle trim current
+  parameter real tg0 = 2m from (0:inf);
+  parameter real tv1 = 0.34;
+  parameter real ti1 = 60u from (0:inf);
+  parameter real tg1 = 4m from (0:inf);
+  parameter real tv2 = 0.38;
+  parameter real ti2 = 250u from (0:inf);
+  parameter real tg2 = 6m from (0:inf);
+  parameter real tv3 = 0.42;
+  parameter real ti3 = 600u from (0:inf);
+  parameter real tg3 = 8m from (0:inf);
+  parameter real tv4 = 0.47;
+  parameter real ti4 = 1m from (0:inf);
+  parameter real tg4 = 9m from (0:inf);
+  parameter real tv5 = 0.57;
+  parameter real ti5 = 2m from (0:inf);
+  parameter real tg5 = 10m from (0:inf);
+  parameter real lam = 0 from [0:inf);            // trim output conductance per ampere
+  parameter real gdt = 0 from [0:inf);            // trim output conductance at no current
+  parameter real cd = 0 from [0:inf);             // trim drains at the input
+  parameter real cm = 0 from [0:inf);             // trim drains' Miller branch through the trim gate
+  parameter real rm = 10k from (0:inf);
+  real vlow, ipull, trima, trimb, enable, difference;
+
+  analog function real segment;
+    input v, va, ia, ga, vb, ib, gb;
+    real v, va, ia, ga, vb, ib, gb, h, t;
+    begin
+      h = vb - va;
+      t = (v - va) / h;
+      segment = (2 * t * t * t - 3 * t * t + 1) * ia + (t * t * t - 2 * t * t + t) * h * ga
+                + (3 * t * t - 2 * t * t * t) * ib + (t * t * t - t * t) * h * gb;
+    end
+  endfunction
+
+  analog function real trim;
+    input v, tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5;
+    real v, tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5;
+    begin
+      if (v < tv0)
+        trim = ti0 * exp(tg0 / ti0 * (v - tv0));
+      else if (v < tv1)
+        trim = segment(v, tv0, ti0, tg0, tv1, ti1, tg1);
+      else if (v < tv2)
+        trim = segment(v, tv1, ti1, tg1, tv2, ti2, tg2);
+      else if (v < tv3)
+        trim = segment(v, tv2, ti2, tg2, tv3, ti3, tg3);
+      else if (v < tv4)
+        trim = segment(v, tv3, ti3, tg3, tv4, ti4, tg4);
+      else if (v < tv5)
+        trim = segment(v, tv4, ti4, tg4, tv5, ti5, tg5);
+      else
+        trim = ti5 + tg5 * (v - tv5);
+    end
+  endfunction
+
+  analog begin
+    // sense low-pass, which does not load the outputs
+    I(sa, vss) <+ V(sa, vss) - V(outa, vss) + ddt(V(sa, vss)) / (`M_TWO_PI * fs);
+    I(sb, vss) <+ V(sb, vss) - V(outb, vss) + ddt(V(sb, vss)) / (`M_TWO_PI * fs);
+
+    // integrator, with the pull-downs held by the lower side
+    vlow = 0.5 * (V(ia, vss) + V(ib, vss) - sqrt(V(ia, ib) * V(ia, ib) + dsel * dsel));
+    ipull = gcm * (vlow - vi + 0.5 * dsel);
+    I(ia, vss) <+ 0.5 * gmi * V(sa, sb) + go * (V(ia, vss) - vi) + ci * ddt(V(ia, vss)) + ipull;
+    I(ib, vss) <+ -0.5 * gmi * V(sa, sb) + go * (V(ib, vss) - vi) + ci * ddt(V(ib, vss)) + ipull;
+
+    // low ocl_en shorts the integrator nodes
+    enable = 0.5 * (1 + tanh((V(ocl_en, vss) - 0.5 * V(vdd, vss)) / 50m));
+    I(ia, ib) <+ (1 - enable) * 1m * V(ia, ib);
+
+    // trim sinks
+    trima = trim(V(ia, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
+    trimb = trim(V(ib, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
+    I(ina, vss) <+ trima * (1 + lam * (V(ina, vss) - vin)) + gdt * (V(ina, vss) - vin) + cd * ddt(V(ina, vss));
+    I(inb, vss) <+ trimb * (1 + lam * (V(inb, vss) - vin)) + gdt * (V(inb, vss) - vin) + cd * ddt(V(inb, vss));
+    I(ina, ma) <+ V(ina, ma) / rm;
+    I(inb, mb) <+ V(inb, mb) / rm;
+    I(ma, vss) <+ cm * ddt(V(ma, vss));
+    I(mb, vss) <+ cm * ddt(V(mb, vss));
+
+    // monitor, a tenth of the trim difference whichever side carries it
+    difference = trima - trimb;
+    I(vdd, imon) <+ 0.1 * (sqrt(difference * difference + 1e-18) - 1n);
+  end
+endmodule

@@ -20,3 +20,7 @@ nfollower x2a x2b outa outb 0 tia_follower_par
 .subckt block_feedback fba fbb ina inb
 nfeedback fba fbb ina inb 0 tia_feedback_par
 .ends block_feedback
+
+.subckt block_ocl vdd_bias vdd_block outa outb ina inb ia ib ocl_en imon
+nocl outa outb ina inb ia ib ocl_en imon vdd_block 0 tia_ocl_par
+.ends block_ocl

@@ -27,7 +27,8 @@ DECK = """* model known answer
 .include params.inc
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-xdut vdd 0 iref ina inb outa outb outa outb tia_model
+xdut vdd 0 iref ina inb outa outb outa outb 0 imon tia_model
+vimon imon 0 0
 cpda ina 0 2p
 cpdb inb 0 2p
 rla outa vret 250 noisy=0
@@ -200,7 +201,8 @@ def test_every_parameter_doubled_fails(tmp_path, osdi):
     p = params.load(HAND)
     expected = reference(p)
     caught = {}
-    for key in p:
+    # the offset loop is held off here; its own test checks it
+    for key in [key for key in p if not key.startswith("ocl.")]:
         doubled = dict(p)
         doubled[key] = 2 * p[key]
         caught[key] = misses(simulate(doubled, tmp_path / key, osdi), expected)

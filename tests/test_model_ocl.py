@@ -1,0 +1,229 @@
+import math
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from ngspice_run import ROOT
+
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import extract  # noqa: E402
+import params  # noqa: E402
+
+LOOP_FREQUENCY = np.logspace(2, 8, 121)  # ac dec 20 100 100meg, as in benches/model_ocl.sp
+INPUT_FREQUENCY = np.logspace(6, 10, 81)  # ac dec 20 1meg 10g
+LEVEL = np.round(np.arange(0, 1.0005, 1e-3), 6)  # dc via 0 1 1m
+
+# known answer: an exponential trim law, so every knot has a closed form
+IDLE_LEVEL, IDLE_TRIM, RISE, SLOPE = 0.33, 12e-6, 10e-6, 0.04
+LOOP = {"vin": 0.32, "vi": IDLE_LEVEL, "gmi": 0.55e-6, "fs": 3.2e6, "ci": 5.7e-12, "go": 9e-9, "gcm": 1.3e-6,
+        "dsel": 8e-3, "lam": 0.9, "gdt": 15e-6, "cd": 82e-15, "cm": 420e-15, "rm": 11.5e3}
+TIMEOUT_S = 300
+
+
+def jw(frequency):
+    return 2j * np.pi * frequency
+
+
+def law(level):
+    return IDLE_TRIM + RISE * (np.exp((level - IDLE_LEVEL) / SLOPE) - 1)
+
+
+def law_knots():
+    knots = [(IDLE_LEVEL, IDLE_TRIM, RISE / SLOPE)]
+    for current in extract.TRIM_KNOTS:
+        level = IDLE_LEVEL + SLOPE * math.log((current - IDLE_TRIM) / RISE + 1)
+        knots.append((level, current, (current - IDLE_TRIM + RISE) / SLOPE))
+    return knots
+
+
+def soft_min_share(apart, width):
+    return 0.5 * (1 - apart / math.sqrt(apart ** 2 + width ** 2))
+
+
+def bench_data(p=LOOP, sense_sign=1.0):
+    """What benches/model_ocl.sp writes for a tia_ocl that is exactly tia_ocl_va."""
+    s = jw(LOOP_FREQUENCY)
+    pair = sense_sign * p["gmi"] / (1 + s / (2 * np.pi * p["fs"]))
+    node = p["go"] + s * p["ci"]
+    apart = law_knots()[2][0] - p["vi"]
+    trim = law(LEVEL)
+    y_input = (p["gdt"] + p["lam"] * IDLE_TRIM + jw(INPUT_FREQUENCY) * p["cd"]
+               + jw(INPUT_FREQUENCY) * p["cm"] / (1 + jw(INPUT_FREQUENCY) * p["cm"] * p["rm"]))
+    return {"frequency": LOOP_FREQUENCY, "sense_a": -pair, "sense_b": pair, "node_diff": node,
+            "node_cm": node + p["gcm"], "node_250": node + p["gcm"] * soft_min_share(apart, p["dsel"]),
+            "input_frequency": INPUT_FREQUENCY, "input_admittance": y_input, "level": LEVEL, "trim": trim,
+            "trim_raised": trim * (1 + p["lam"] * extract.TRIM_RAISE) + p["gdt"] * extract.TRIM_RAISE,
+            "idle_level": p["vi"], "vin": p["vin"]}
+
+
+# EXTRACTION
+def test_offset_loop_known_answer():
+    found = extract.offset_loop(**bench_data())
+    for name, value in LOOP.items():
+        # the sense pole comes from one phase point, the Miller branch from two admittances
+        rel = 1e-2 if name in ("fs", "cm", "rm", "cd", "lam", "gdt", "dsel") else 1e-6
+        assert found[name] == pytest.approx(value, rel=rel), name
+    for number, (level, current, slope) in enumerate(law_knots()):
+        assert found[f"tv{number}"] == pytest.approx(level, abs=2e-5), number
+        assert found[f"ti{number}"] == pytest.approx(current, rel=1e-3), number
+        assert found[f"tg{number}"] == pytest.approx(slope, rel=2e-3), number
+
+
+def test_offset_loop_scales_with_the_pair():
+    doubled = dict(LOOP, gmi=2 * LOOP["gmi"])
+    assert extract.offset_loop(**bench_data(doubled))["gmi"] == pytest.approx(2 * LOOP["gmi"], rel=1e-6)
+
+
+def test_offset_loop_wrong_sense_sign_fails():
+    with pytest.raises(extract.ExtractError, match="wrong way"):
+        extract.offset_loop(**bench_data(sense_sign=-1.0))
+
+
+def test_offset_loop_short_sweep_fails():
+    data = bench_data()
+    data["trim"] = np.minimum(data["trim"], 1.5e-3)
+    with pytest.raises(extract.ExtractError, match="short of"):
+        extract.offset_loop(**data)
+
+
+def test_offset_loop_falling_trim_fails():
+    data = bench_data()
+    data["trim"] = data["trim"].copy()
+    dip = (LEVEL > 0.40) & (LEVEL < 0.42)
+    data["trim"][dip] = data["trim"][dip][0] - 1e-6 * np.arange(dip.sum())
+    with pytest.raises(extract.ExtractError, match="does not rise"):
+        extract.offset_loop(**data)
+
+
+def test_offset_loop_idle_outside_sweep_fails():
+    data = bench_data()
+    data["idle_level"] = 1.2
+    with pytest.raises(extract.ExtractError, match="outside the trim sweep"):
+        extract.offset_loop(**data)
+
+
+def test_offset_loop_without_miller_branch_fails():
+    data = bench_data(dict(LOOP, cm=0.0))
+    with pytest.raises(extract.ExtractError, match="no Miller branch"):
+        extract.offset_loop(**data)
+
+
+def test_offset_loop_needs_its_points():
+    data = bench_data()
+    keep = np.abs(LOOP_FREQUENCY - 1e6) > 1
+    for name in ("frequency", "sense_a", "sense_b", "node_diff", "node_cm", "node_250"):
+        data[name] = data[name][keep]
+    with pytest.raises(extract.ExtractError, match="no point"):
+        extract.offset_loop(**data)
+
+
+def test_garbled_trim_file_fails(tmp_path):
+    path = tmp_path / "ocl_trim.txt"
+    path.write_text(" 0.0 1e-9 0.0 1e-9\n 1e-3 1e-9 1e-3 nan\n")
+    with pytest.raises(extract.ExtractError, match="NaN"):
+        extract.load_real_columns(path, 2)
+    with pytest.raises(extract.ExtractError, match="no such file"):
+        extract.load_real_columns(tmp_path / "none.txt", 2)
+
+
+def test_select_width():
+    assert extract.select_width(0.05, soft_min_share(0.05, 8e-3)) == pytest.approx(8e-3, rel=1e-9)
+    assert extract.select_width(0.05, 0.0) == extract.SELECT_LEAST
+    with pytest.raises(extract.ExtractError):
+        extract.select_width(0.05, 0.5)
+
+
+def test_hermite_meets_its_knots():
+    knots = law_knots()
+    levels = np.array([knot[0] for knot in knots])
+    assert extract.hermite(levels, knots) == pytest.approx([knot[1] for knot in knots], rel=1e-12)
+    step = 1e-7
+    slopes = (extract.hermite(levels + step, knots) - extract.hermite(levels - step, knots)) / (2 * step)
+    assert slopes == pytest.approx([knot[2] for knot in knots], rel=1e-4)
+    assert extract.trim_fit_error(LEVEL, extract.hermite(LEVEL, knots), knots) < 5e-3
+
+
+def test_knots_must_rise(tmp_path):
+    text = (ROOT / "tests" / "cases" / "model_params.txt").read_text()
+    path = tmp_path / "params.txt"
+    path.write_text(text.replace("ocl.ti3 = 6.000000e-04", "ocl.ti3 = 2.000000e-04"))
+    with pytest.raises(params.ParameterError, match="knots must rise"):
+        params.load(path)
+    path.write_text(text.replace("ocl.gmi = 5.000000e-07\n", ""))
+    with pytest.raises(params.ParameterError, match="missing parameter ocl.gmi"):
+        params.load(path)
+
+
+# LOWER CORNER OF THE VERILOG-A MODULE
+# An ideal transimpedance closes the loop: each output is vout0 less Rt times
+# the net current into its input, which a 0 V source holds.
+RT = 1000.0
+DECK = """* offset loop with an ideal transimpedance
+.include params.inc
+vdd vdd 0 1.2
+nocl outa outb ina inb ia ib vdd imon vdd 0 tia_ocl_par
+vimon imon 0 0
+vina ina 0 {vin}
+vinb inb 0 {vin}
+houta outa mida vina {rt}
+hout_b outb midb vinb {rt}
+vmida mida 0 0.25
+vmidb midb 0 0.25
+iin inb ina dc 0 ac 1
+ilight 0 ina dc {light}
+.control
+ac dec 50 100 100meg
+let ztdb = db(v(outa) - v(outb))
+meas ac mid_dbohm find ztdb at=10meg
+let edge = mid_dbohm - 3
+meas ac low_hz when ztdb=edge rise=1
+let trim_a = -i(vina)
+echo "low_hz = $&low_hz"
+.endc
+.end
+"""
+
+
+def module_params():
+    values = params.load(ROOT / "tests" / "cases" / "model_params.txt")
+    values.update({"ocl.fs": 1e9, "ocl.go": 1e-12, "ocl.gcm": 1e-3, "ocl.lam": 0.0, "ocl.gdt": 0.0,
+                   "ocl.cd": 0.0, "ocl.cm": 0.0})
+    return values
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    assert shutil.which("openvaf"), "openvaf is not on PATH"
+    out = tmp_path_factory.mktemp("osdi") / "tia.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "tia.va"), "-o", str(out)],
+                            capture_output=True, text=True, timeout=TIMEOUT_S)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out
+
+
+def lower_corner(values, light, folder, osdi):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    params.write_models(values, folder / "params.inc", ["offset loop test"])
+    # H gives V(out) - V(mid) = rt I(vin), and I(vin) is the net current into the input
+    (folder / "run.sp").write_text(DECK.format(vin=values["ocl.vin"], rt=-RT, light=light))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=TIMEOUT_S)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output[-2000:]
+    found = [line.split("=")[1] for line in output.splitlines() if line.startswith("low_hz = ")]
+    assert found, output[-2000:]
+    return float(found[0])
+
+
+@pytest.mark.parametrize("light, knot", [(0.0, 0), (1e-3, 4)])
+def test_module_lower_corner_by_hand(tmp_path, osdi, light, knot):
+    # f_L = Rt gm_t gm_i / (2 pi C_i), gm_t at the trim current of the lit input
+    values = module_params()
+    expected = RT * values[f"ocl.tg{knot}"] * values["ocl.gmi"] / (2 * math.pi * values["ocl.ci"])
+    assert lower_corner(values, light, tmp_path, osdi) == pytest.approx(expected, rel=0.01)
