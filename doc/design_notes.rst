@@ -348,6 +348,24 @@ Stretch bandwidth
   1 dB of room. Either way the stretch row costs a binding row, so it stays
   unmet.
 
+Model bench after the offset loop was added
+  Once tia_bias carried pocl and tia carried ocl_en and imon, the model
+  bench stopped at its first deck (unknown subcircuit, since its fixtures
+  still gave tia_bias nine pins). With the fixtures mended and the offset
+  loop enabled in every deck, the loop deck stopped on the model with "the
+  dm loop gain is below 0 dB at the lowest frequency". Its probes break the
+  feedback pins only, and the offset loop from the outputs to the inputs
+  takes the loop gain at 1 kHz, below its own corner. The loop deck now holds
+  ocl_en low, which leaves the margin at 69.6° on the model and 70.6° on the
+  schematic at tt (``signoff sim signoff/tia.toml model --corner tt
+  --schematic`` at commit c7b3295).
+
+Offset loop against the cell's comments
+  The offset loop's block bench reads the sense pole at 3.1 MHz at tt, not
+  near 10 MHz as the cell's comment gives it. The integrator capacitance reads 5.7 pF a side, and the idle
+  trim current 13.5 µA. The lower corner is 16.6 kHz dark and 51.9 kHz at
+  1 mA at tt, and 8.6 and 29.2 kHz at ss_hot (same run as above).
+
 Run times
   The first whole extracted run, ``signoff run signoff/tia.toml`` at commit
   96d0543 on an 8-core machine with nothing else running, took 1 min 48 s
@@ -360,6 +378,11 @@ Run times
   signoff/tia.toml`` at commit 7364907 took 1 min 38 s with ``-j 8``, the
   two faults 22 s of it, and a clean clone's .ci/run 2 min 28 s. The model
   bench runs 17 ngspice decks a corner in about 15 s.
+
+  With the offset loop the model bench runs 21 decks and took about 2 min
+  40 s at tt alone while it was built. The decks on the schematic with tia_ocl take
+  most of it (ac, loop, noise and the lower corner, 16 to 36 s each with two
+  runs side by side).
 
 Layout
   layout/tia_layout.py draws the whole tia from the kit's PCells and reads
