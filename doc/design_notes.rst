@@ -366,6 +366,85 @@ Offset loop against the cell's comments
   trim current 13.5 µA. The lower corner is 16.6 kHz dark and 51.9 kHz at
   1 mA at tt, and 8.6 and 29.2 kHz at ss_hot (same run as above).
 
+Offset-cancellation loop
+  The loop senses each output through 50 kΩ and a pMOS capacitor, integrates
+  the difference on MIM capacitors at ia and ib with a pMOS pair of about
+  35 nA a side, and turns each integrator node into a trim current. An nMOS
+  converter with 1 kΩ of degeneration sets a current that a pMOS mirror sends
+  into half a trim finger wired as a diode, and the ten trim fingers copy it
+  twenty to one. A pMOS selector compares the two trim gates with a replica
+  level and drives the pull-downs at ia and ib, so the idle side holds its
+  replica current. imon is the difference of two trim copies, so the idle
+  current drops out of it. The figures below come from ``signoff sim`` at the
+  five corners on the schematic while the loop was built (commits 982e044 to
+  ed50fad), unless another run is named.
+
+  Each failure below counts as one recorded attempt at the rows that it
+  touched.
+
+Trim gate driven straight from the integrator
+  The first cut had the integrator's outputs on the trim gates themselves.
+  With the idle trim current of a few µA the gates sat at 0.03 to 0.15 V at
+  ff_hot, below what the integrator's nMOS pull-downs need, and long nMOS
+  mirrors at 140 nA leaked as much as they carried there (a 10 by 4 µm copy
+  at 0.01 V of VGS took 144 nA). At 250 µA the loop stopped with 90 mV of
+  residual at ff_hot. The trim gates are now diodes fed by a converter, so
+  the integrator works at 0.15 to 0.6 V.
+
+nMOS mirror copies off by 70%
+  With the pair's currents mirrored by nMOS onto the integrator nodes, a
+  2 by 1 µm copy at 0.9 V carried 1.7 times its diode's current at tt and
+  1.8 times at ff_hot (1.24 times at L 4 µm), and the residual at 1 mA
+  reached 20 mV at ff_hot. The pair now drives the integrator nodes directly,
+  and the pull-downs are 1 by 10 µm devices at a few hundred mV of VDS.
+
+Mirror pole inside the offset loop
+  A cascoded version with 8 by 20 µm mirror diodes put a pole near 240 to
+  400 kHz into the loop. The transimpedance at 1 MHz rose by 0.09 to 0.3 dB
+  with light and peaked by up to 1.2 dB. With no mirror between the pair and
+  the integrator nodes, the peaking fell to 0.3 to 0.4 dB.
+
+MOS integrator capacitors leaking
+  nMOS capacitors at ia leaked about 270 pA each at ff_hot, against the pair's
+  35 nA, and left 7 mV of residual at 1 mA there. pMOS capacitors to vdd
+  would pass supply ripple into the converter. The integrator capacitors are
+  now cap_cmim, six of 25 by 25 µm a side.
+
+Common-mode loop without authority
+  With the selector's diode twice the size of each pull-down, the selector
+  could sink no more than the pair sourced, and at ss_cold the loop latched
+  with both converters off and ga at 0 V. Each pull-down now matches the
+  selector diode, so it sinks up to the pair's whole tail.
+
+Converter range at ff_hot
+  The converter's pMOS version left ia within 0.085 V of vdd at ff_hot and
+  dark, where the pull-ups lost 10% of their current, and the residual was
+  13 to 20 mV. The converter is now an nMOS with a 26 kΩ bleed at the trim
+  gate, which keeps 5 µA or more in the converter at dark.
+
+Monitor copies at twice the current
+  The monitor copies of the trim fingers (L 0.13 µm) work at 0.6 to 0.8 V of
+  VDS against the trim sinks' 0.3 V, and in weak inversion the short nMOS
+  copies carry about twice as much. Ten times imon read 119% high at 25 µA,
+  63% high at 250 µA and 2.5% high at 1 mA (photocurrent bench at tt). A
+  cascode at the input level would hold the copies at the trim sinks' VDS.
+  Not mended yet; the ocl_monitor row is pending.
+
+Start-up of the offset loop
+  After the supply ramp the integrator capacitors start at 0 V and the pair's
+  35 nA charges them at about 4 mV/µs, so 100 µs after the ramp the trim
+  currents are still 65% under their quiescent value at tt (ocl_startup
+  bench), while the differential output is already 0 mV. A start-up current
+  into ia and ib while the trim gates are low would mend it. Not mended yet;
+  the ocl_startup row is pending.
+
+Headroom of the offset loop
+  The pull-downs run in weak inversion at 0.15 V of VDS at ff_hot and dark,
+  7 mV over the kit's VDsat, which takes the project's headroom row from
+  51 mV to 7 mV there. At 1 mA, imon's output mirror has only 0.2 V across
+  it into 10 kΩ, and the pair's drain is 1 mV short at ss_hot. The
+  ocl_headroom row and the headroom row at ff_hot are pending.
+
 Run times
   The first whole extracted run, ``signoff run signoff/tia.toml`` at commit
   96d0543 on an 8-core machine with nothing else running, took 1 min 48 s

@@ -10,6 +10,10 @@ trial come from ngspice runs of the reviewers' own sketches of the plan with the
 kit's models, not from our netlists. The plan was then fixed in the architecture
 plan, revision 2, and no requirement was eased.
 
+Findings R4-1 to R4-6 are on revision 4 of the plan, which adds the offset
+loop, the gain control and power-down. Their figures come from ``signoff sim``
+on the schematic at the commits named in the design notes.
+
 Status refers to the amplifier with its corners closed on the schematic and
 the whole tia drawn. The model and the datasheet come later. Figures in the
 status column come from ``signoff run signoff/tia.toml`` at commit 96d0543,
@@ -420,3 +424,56 @@ requirement was eased.
        the first pin.
      - LVS.
      - fixed: CF's top plate is on fba, and LVS matches
+   * - R4-1
+     - blocker
+     - In power-down with only the bias switched off, R2 pulls x2 to vdd and
+       each follower drives its load, about 3.5 mA in all against 10 µA.
+     - A pMOS switch in each follower's drain, a series switch in every
+       resistor string from vdd, a series switch at the trim sinks' sources.
+     - The power-down bench at every corner, with the current of each branch.
+     - open: comes with the power-down mode. The trim sinks' source switches
+       are drawn and held on (tia_ocl)
+   * - R4-2
+     - blocker
+     - With ocl_en high, opening the main loop at fba leaves it closed
+       through the offset loop, and the loop bench finds no crossover.
+     - The loop bench runs with ocl_en low, where the trim sinks sit at
+       their idle current and the integrator capacitors hold their gates.
+     - Both phase-margin rows at every corner; the ocl_loop bench.
+     - fixed: loop.sp holds ocl_en low; ocl_loop measures the offset loop at
+       its sense inputs, 68 deg at 1 mA and 91 deg dark at tt
+   * - R4-3
+     - major
+     - A triode shunt across each R2 carries DC through M2C and M2 and takes
+       M2's margin at full control.
+     - One triode device between x2a and x2b.
+     - The gain-control AC bench with the control forced.
+     - open: comes with the gain control
+   * - R4-4
+     - major
+     - Class-AB trim sinks under a feedback that holds the mean of the two
+       gates cannot reach 1 mA at ff_hot, and the monitor reads low.
+     - The common-mode feedback holds the lower of the two trim gates
+       against the idle replica.
+     - The photocurrent bench at 1 mA at every corner.
+     - fixed: a selector holds the lower gate; 1 mA is reached at every
+       corner with 1.5 to 4.6 mV of residual, and imon takes the difference
+       of the two trim currents (its copies still read high, see pending)
+   * - R4-5
+     - major
+     - A time step on the extracted tia costs about 10 ms, so long
+       transients at 1 ns steps would take CI over its time.
+     - Every new transient states its step count with tmax 50 ns once the
+       edges have passed; slow loops are judged with AC benches.
+     - The CI time of each landing, recorded in the design notes.
+     - fixed for the offset loop: ocl_settle and ocl_startup run about 2,200
+       and 2,000 steps
+   * - R4-6
+     - medium
+     - A sense pole at ten times the loop's crossover lifts the
+       transimpedance at 1 MHz by 0.43 dB while the margin reads 84 deg.
+     - Sense pole far above the crossover; the photocurrent bench holds
+       Zt(1 MHz) within 0.05 dB of dark.
+     - The photocurrent bench; the ocl_peaking row.
+     - partly: the sense pole is near 3 MHz and the crossover 10 to 95 kHz;
+       Zt(1 MHz) moves 0.03 to 0.09 dB with light, and ff_cold misses

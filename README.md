@@ -1,6 +1,6 @@
 # Differential TIA on IHP SG13G2
 
-This IP is a differential transimpedance amplifier on IHP SG13G2, the first stage of a fiber-optic receiver. It turns the current of a photodiode with 2 pF on each input into a differential voltage with 60 dBΩ of transimpedance over more than 1 GHz, from a 1.08 to 1.32 V supply and from -40 to 105 °C. It is built from sg13_lv transistors, rppd resistors and cap_cmim capacitors, and a bench reference current of 100 µA sets every bias. The whole amplifier with its bias is drawn by script (doc/tia_layout.png), about 137 by 181 µm.
+This IP is a differential transimpedance amplifier on IHP SG13G2, the first stage of a fiber-optic receiver. It turns the current of a photodiode with 2 pF on each input into a differential voltage with 60 dBΩ of transimpedance over more than 1 GHz, from a 1.08 to 1.32 V supply and from -40 to 105 °C. It is built from sg13_lv transistors, rppd resistors and cap_cmim capacitors, and a bench reference current of 100 µA sets every bias. An offset-cancellation loop inside the same cell nulls the average photocurrent of a photodiode on one input, and the mismatch offset, and reports that current at imon. The whole amplifier with its bias and the loop is drawn by script (doc/tia_layout.png), 143 by 284 µm.
 
 Each half has three stages in one shunt-shunt loop. A common-gate input M1 takes the photodiode current, and a pMOS injection source M1P carries most of its bias current so that the load R1 can stay large. A cascoded common-source stage M2 follows. Its bleed source MP2 feeds the cascode source, so R2 alone loads x2 and the bleed keeps its VDS at 1.08 V. A source follower M3 drives the 250 Ω load. RF beside CF returns each output to its own input, and CF sets the phantom zero that gives the phase margin. The same loop sets the common mode. Every bias line is decoupled on chip.
 
@@ -16,21 +16,32 @@ Each half has three stages in one shunt-shunt loop. A common-gate input M1 takes
             vss              vss                   vss
        |                                            |
        +---------------- RF || CF ---- fba ---------+   (fba tied to outa outside tia)
+       |                                            |
+       +--[trim sink]--< tia_ocl: sense low-pass, integrator, selector >--+
+                            (ocl_en, imon)
 
  side b mirrors side a; tia_bias turns iref into vggl, nsink, psrc, vcas, pbleed and nfol
 ```
 
 | Cell | Contents | Ports |
 |---|---|---|
-| tia | tia_amp and tia_feedback, the drawn cell | vdd vss iref ina inb outa outb fba fbb |
-| tia_amp | the four blocks below | vdd vss iref ina inb outa outb |
-| tia_bias | reference, mirrors, level replicas, decoupling | vdd vss iref vggl vcas nsink psrc pbleed nfol |
+| tia | tia_amp, tia_feedback and tia_ocl, the drawn cell | vdd vss iref ina inb outa outb fba fbb ocl_en imon |
+| tia_amp | the four blocks below | vdd vss iref ina inb outa outb pocl |
+| tia_bias | reference, mirrors, level replicas, decoupling | vdd vss iref vggl vcas nsink psrc pbleed nfol pocl |
 | tia_input | M1, MB1, M1P, R1 | vdd vss ina inb x1a x1b vggl nsink psrc |
 | tia_gain | M2, M2C, MP2, R2 | vdd vss x1a x1b x2a x2b vcas pbleed |
 | tia_follower | M3, MB3 | vdd vss x2a x2b outa outb nfol |
 | tia_feedback | RF, CF | ina inb fba fbb vss |
+| tia_ocl | sense low-pass, integrator, converters, selector, trim sinks, monitor, enable | vdd vss outa outb ina inb ocl_en imon pocl |
 
-The transimpedance is that of the reference paper, A0 = v_out,diff / i_input: the photodiode current enters ina and leaves inb, each input has its own 2 pF to ground, and Zt = (V(outa) - V(outb)) / i. A current into one input alone gives half the differential output, 6.02 dB less (56.1 dBΩ at tt, printed by the ac bench as zt_single_dbohm). The noise row refers through the same Zt. fba and fbb are the output ends of RF and CF; every user ties them to outa and outb, and only the loop bench opens them.
+The transimpedance is that of the reference paper, A0 = v_out,diff / i_input: the photodiode current enters ina and leaves inb, each input has its own 2 pF to ground, and Zt = (V(outa) - V(outb)) / i. A current into one input alone gives half the differential output, 6.02 dB less (56.1 dBΩ at tt, printed by the ac bench as zt_single_dbohm). A current into ina pulls outa down, since the common-gate input is followed by one inverting stage, so Zt as defined is negative and the rows take its magnitude. The noise row refers through the same Zt. fba and fbb are the output ends of RF and CF; every user ties them to outa and outb, and only the loop bench opens them.
+
+| Pin | Level | Default | Function |
+|---|---|---|---|
+| ocl_en | CMOS level of vdd, gates only | none, tie it | high runs the offset-cancellation loop; low holds both trim sinks at their idle current |
+| imon | current output into up to 10 kΩ to vss | | a tenth of the average photocurrent of the input that carries it |
+
+The offset loop serves one photodiode on one input, from 0 to 1 mA of average current. Every locked row runs with ocl_en high at dark, except the offset row and both phase-margin rows, which run with ocl_en low: opened at fba, the main loop would still be closed through the offset loop.
 
 The loop sets the output common mode, which the next stage must accept. On the extracted tia it is 0.27 V at tt, 0.26 V at ss_cold, 0.31 V at ss_hot, 0.24 V at ff_cold and 0.31 V at ff_hot (vret_v of the ac bench in the run below). Under mismatch at tt it has a sigma of 56 mV (design notes).
 
