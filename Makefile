@@ -61,13 +61,23 @@ pending:
 test: unit sizing layout model signoff pending
 
 # LAYOUT
-# KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells.
+# KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells. The kit writes
+# preprocessed modules under fixed names in the temporary folder and deletes
+# them, so every run gets its own TMPDIR to let builds run side by side.
+GDS ?= build/gds/tia.gds
+
 .PHONY: layout layout-png
 layout:
-	$(PYTHON_EXE) layout/tia_layout.py --cells cells --out build/gds/tia.gds
+	@tmp=$$(mktemp -d) && status=0; \
+	echo "$(PYTHON_EXE) layout/tia_layout.py --cells cells --out $(GDS)"; \
+	TMPDIR=$$tmp $(PYTHON_EXE) layout/tia_layout.py --cells cells --out $(GDS) || status=$$?; \
+	rm -rf $$tmp; exit $$status
 
 layout-png: layout
-	$(PYTHON_EXE) layout/tia_render.py --gds build/gds/tia.gds --out doc/tia_layout.png
+	@tmp=$$(mktemp -d) && status=0; \
+	echo "$(PYTHON_EXE) layout/tia_render.py --gds $(GDS) --out doc/tia_layout.png"; \
+	TMPDIR=$$tmp $(PYTHON_EXE) layout/tia_render.py --gds $(GDS) --out doc/tia_layout.png || status=$$?; \
+	rm -rf $$tmp; exit $$status
 
 # DATASHEET PLOTS
 # The script runs its own signoff sims into build/datasheet, two cores at a time.
