@@ -4,17 +4,21 @@ CONFIG := signoff/tia.toml
 BENCHES := ac noise loop offset yield power headroom psrr eye gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := build/signoff/typical
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: all typical tables sizing model model-params crossings offset300 unit signoff pending test readme datasheet datasheet-tables clean
 
 all: typical
 
 # BENCHES AT THE TYPICAL CORNER
-# A missed row or a failed bench makes the exit status non-zero after the table.
+# signoff sim fails on any miss and knows no pending list, so its status is
+# dropped and the table is judged against signoff/pending: a missed row or a
+# failed bench fails unless it is listed there.
 typical: layout
-	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out $(TYPICAL) || status=$$?; \
-	if [ ! -s $(TYPICAL)/spec/table.md ]; then echo "make: signoff sim left no table" >&2; exit 1; fi; \
-	echo; cat $(TYPICAL)/spec/table.md; exit $$status
+	-signoff sim $(CONFIG) $(BENCHES) --corner tt $(JOBS_FLAG) --out $(TYPICAL)
+	@echo; cat $(TYPICAL)/spec/table.md; echo
+	$(PYTHON) benches/open_rows.py $(TYPICAL)/spec/table.md --config $(CONFIG) --benches $(BENCHES)
 
 # SIZING
 tables:

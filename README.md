@@ -76,7 +76,7 @@ make         # benches at the typical corner, then their tables
 make test    # own tests, the sizing script, the layout, the model, signoff run on every configuration, then signoff/pending
 ```
 
-`make` builds the layout first, since the rows on tia simulate its extraction. It exits non-zero after its table while a row is missed or a bench fails at the typical corner, which the open x2_pole row does now.
+`make` builds the layout first, since the rows on tia simulate its extraction. After its table it judges the typical corner as signoff does: a missed row or a failed bench that is not listed in signoff/pending makes the exit status non-zero, and the listed ones (the x2_pole row now) are printed as open items. `make JOBS=2` limits the benches to two cores.
 
 `signoff` is the sign-off tool that the project needs. Its last line gives the verdict, and only SIGNOFF PASS is signed off. It ends with SIGNOFF OPEN when every item that is not met is listed in signoff/pending with its reason, and with SIGNOFF FAIL when anything else fails, which makes `make test` fail. signoff/tia.toml holds every row and simulates the extracted tia where the specification takes a row from the layout; signoff/tia_layout.toml judges DRC, LVS and extraction of the drawn tia.
 
@@ -102,7 +102,7 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a file, with the reason for each size beside the device |
-| benches/ | ngspice decks, their shared harness and wire-load includes, the model's block decks, and the eye, PRBS7, wrdata and sample scripts |
+| benches/ | ngspice decks, their shared harness and wire-load includes, the model's block decks, the eye, PRBS7, wrdata and sample scripts, and the judge of the typical run against the pending list |
 | sizing/ | table sweep, gm/ID lookup and the sizing script |
 | layout/ | the KLayout script that draws tia and the picture script |
 | model/ | the Verilog-A model, its composition, its block fixtures, the model bench and the parameters of each corner |
