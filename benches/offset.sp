@@ -17,6 +17,8 @@ xdut vdd 0 iref ina inb outa outb outa outb tia_wired
 * signed, since the row takes its sigma about the mean
 op
 let vos_mv = 1e3 * (v(outa) - v(outb))
+let vocm_mv = 1e3 * (v(outa) + v(outb)) / 2
 echo "vos_mv = $&vos_mv"
+echo "vocm_mv = $&vocm_mv"
 .endc
 .end
