@@ -44,7 +44,7 @@ model-params:
 # Both end with the tool's own verdict or table; a missed row there is a finding
 # to record in doc/design_notes.rst, so their exit status is printed, not kept.
 crossings:
-	-signoff run signoff/crossings/tia_crossings.toml --out build/crossings
+	-signoff run signoff/crossings/tia_crossings.toml $(JOBS_FLAG) --out build/crossings
 	@cat build/crossings/spec/table.md
 
 offset300:

@@ -21,7 +21,7 @@ xmvggl_feed_3 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmvggl_feed_4 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xminput_replica_1 vggl vggl ina_replica vss sg13_lv_nmos w=4u l=0.25u ng=1 ; M1's density, so ina sits at ina_replica
 xminput_replica_2 vggl vggl ina_replica vss sg13_lv_nmos w=4u l=0.25u ng=1
-xrinput_level ina_replica vss vss rppd w=2u l=13.4u ; with the split arm, ina near 0.33 V, a quarter of it from x1_replica
+xrinput_level ina_replica vss vss rppd w=2u l=13.9u ; with the split arm, ina near 0.33 V, about half of it a fixed share of x1_replica
 xrinput_split x1_replica ina_replica vss rppd w=2u l=42.5u
 xmx1_replica_feed_1 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 175 uA, of which the split arm takes about 40
 xmx1_replica_feed_2 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
