@@ -4,17 +4,21 @@ CONFIG := signoff/tia.toml
 BENCHES := ac noise loop offset yield power headroom psrr eye gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := build/signoff/typical
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: all typical tables sizing model model-params crossings offset300 unit signoff pending test readme datasheet datasheet-tables clean
 
 all: typical
 
 # BENCHES AT THE TYPICAL CORNER
-# A missed row or a failed bench makes the exit status non-zero after the table.
+# signoff sim fails on any miss and knows no pending list, so its status is
+# dropped and the table is judged against signoff/pending: a missed row or a
+# failed bench fails unless it is listed there.
 typical: layout
-	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out $(TYPICAL) || status=$$?; \
-	if [ ! -s $(TYPICAL)/spec/table.md ]; then echo "make: signoff sim left no table" >&2; exit 1; fi; \
-	echo; cat $(TYPICAL)/spec/table.md; exit $$status
+	-signoff sim $(CONFIG) $(BENCHES) --corner tt $(JOBS_FLAG) --out $(TYPICAL)
+	@echo; cat $(TYPICAL)/spec/table.md; echo
+	$(PYTHON) benches/open_rows.py $(TYPICAL)/spec/table.md --config $(CONFIG) --benches $(BENCHES)
 
 # SIZING
 tables:
@@ -40,7 +44,7 @@ model-params:
 # Both end with the tool's own verdict or table; a missed row there is a finding
 # to record in doc/design_notes.rst, so their exit status is printed, not kept.
 crossings:
-	-signoff run signoff/crossings/tia_crossings.toml --out build/crossings
+	-signoff run signoff/crossings/tia_crossings.toml $(JOBS_FLAG) --out build/crossings
 	@cat build/crossings/spec/table.md
 
 offset300:
@@ -61,13 +65,23 @@ pending:
 test: unit sizing layout model signoff pending
 
 # LAYOUT
-# KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells.
+# KLayout's own Python ($PYTHON_EXE) evaluates the kit's PCells. The kit writes
+# preprocessed modules under fixed names in the temporary folder and deletes
+# them, so every run gets its own TMPDIR to let builds run side by side.
+GDS ?= build/gds/tia.gds
+
 .PHONY: layout layout-png
 layout:
-	$(PYTHON_EXE) layout/tia_layout.py --cells cells --out build/gds/tia.gds
+	@tmp=$$(mktemp -d) && status=0; \
+	echo "$(PYTHON_EXE) layout/tia_layout.py --cells cells --out $(GDS)"; \
+	TMPDIR=$$tmp $(PYTHON_EXE) layout/tia_layout.py --cells cells --out $(GDS) || status=$$?; \
+	rm -rf $$tmp; exit $$status
 
 layout-png: layout
-	$(PYTHON_EXE) layout/tia_render.py --gds build/gds/tia.gds --out doc/tia_layout.png
+	@tmp=$$(mktemp -d) && status=0; \
+	echo "$(PYTHON_EXE) layout/tia_render.py --gds $(GDS) --out doc/tia_layout.png"; \
+	TMPDIR=$$tmp $(PYTHON_EXE) layout/tia_render.py --gds $(GDS) --out doc/tia_layout.png || status=$$?; \
+	rm -rf $$tmp; exit $$status
 
 # DATASHEET PLOTS
 # The script runs its own signoff sims into build/datasheet, two cores at a time.

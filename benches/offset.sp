@@ -19,7 +19,9 @@ vocl_en ocl_en 0 0
 * signed, since the row takes its sigma about the mean
 op
 let vos_mv = 1e3 * (v(outa) - v(outb))
+let vocm_mv = 1e3 * (v(outa) + v(outb)) / 2
 echo "vos_mv = $&vos_mv"
+echo "vocm_mv = $&vocm_mv"
 
 * OFFSET LOOP ON
 let vdd_level = v(vdd)

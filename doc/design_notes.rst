@@ -244,20 +244,24 @@ Supply-rejection limit
   tia, so that the mismatch samples apply.
 
 Output common mode under mismatch
-  Over the 40 mismatch samples at tt the output common mode (vret_v) runs
-  from 0.14 to 0.39 V, a sigma of 56 mV. The injection is the difference of
-  large currents set at psrc, and an error there is multiplied by eight at
-  M1P and appears at the outputs through R1 and RF. The replica diode of M2
-  (4 by 0.13 µm) and the psrc copies of MB1 are the largest terms by hand.
-  The transimpedance and bandwidth rows hold in every sample, but the
-  follower sinks lose their margin in the low samples. A larger x1 replica
-  would halve its term.
+  Over the 40 mismatch samples at tt the output common mode ran from 0.14 to
+  0.39 V, a sigma of 56 mV. The injection is the difference of large
+  currents set at psrc, and an error there is multiplied by eight at M1P and
+  appears at the outputs through R1 and RF. The replica diode of M2 and its
+  copy (one 4 by 0.13 µm device each) were the largest terms by hand, since
+  they must stay at M2's length and density. They are now four instances
+  each at four times the current, with their fixed feed, its return and the
+  R1 replica scaled alike, and the R1 mirror returns a quarter of the
+  current to psrc. The psrc copies of MB1 (10 by 0.75 µm) are left as they
+  are. The offset bench prints the common mode as vocm_mv, and the
+  vocm_sigma row holds it to 30 mV at tt. In the sign-off run at commit
+  00dc211 its sigma is 23.3 mV, at a cost of 1.6 mW (18.6 mW at tt).
 
 Crossings
   ``make crossings`` runs the ac, loop, noise, headroom and gain benches
   once at the crossings that the specification's ranges allow. In the run
-  at commit dd64acb, on the schematic, the worst figures over the seven
-  crossings are:
+  at commit f7498ba (``make crossings JOBS=2``), on the schematic, the worst
+  figures over the seven crossings are:
 
   .. list-table::
      :header-rows: 1
@@ -268,27 +272,27 @@ Crossings
        - Where
      * - Transimpedance
        - 60 dBΩ or more
-       - 60.12 dBΩ
+       - 60.13 dBΩ
        - ss with bcs passives, 105 °C
      * - Bandwidth
        - 1.0 GHz or more
-       - 1.27 GHz
-       - ff with wcs passives, 105 °C
+       - 1.40 GHz
+       - ss with bcs passives, 105 °C
      * - Differential phase margin
        - 45° or more
-       - 62.1°
+       - 62.0°
        - ff with wcs passives, -40 °C
      * - Common-mode phase margin
        - 45° or more
-       - 104.4°
+       - 103.9°
        - ff with wcs passives, -40 °C
      * - Noise
        - 20 pA/√Hz or less
-       - 18.87 pA/√Hz
+       - 18.89 pA/√Hz
        - ff, 105 °C, 1.08 V
      * - Headroom
        - 50 mV or more
-       - -17.5 mV (missed)
+       - 15.5 mV (missed)
        - ff with wcs passives, 105 °C
      * - Gain-stage gain
        - 3.5 or more
@@ -296,7 +300,8 @@ Crossings
        - ss with bcs passives, 105 °C
 
   Every row of the specification holds there, and the headroom row does
-  not:
+  not. Beside each margin is the one from the run at commit dd64acb, before
+  the input level followed x1:
 
   .. list-table::
      :header-rows: 1
@@ -304,35 +309,67 @@ Crossings
      * - Crossing
        - Least margin
        - Set by
+       - Before
      * - ss with bcs passives, -40 °C, 1.08 V
-       - 34 mV
+       - 61 mV
        - M2
+       - 34 mV
      * - ss with bcs passives, 105 °C, 1.08 V
+       - 39 mV
+       - follower replica copy
        - 34 mV
-       - MB1
      * - ff with wcs passives, -40 °C, 1.32 V
-       - 138 mV
-       - M1
-     * - ff with wcs passives, 105 °C, 1.32 V
-       - -18 mV
-       - M1
-     * - ff, 105 °C, 1.08 V
-       - 45 mV
-       - MB1
-     * - ss, -40 °C, 1.32 V
-       - 103 mV
+       - 139 mV
        - MB3
-     * - tt, 1.08 V
-       - 68 mV
+       - 138 mV
+     * - ff with wcs passives, 105 °C, 1.32 V
+       - 16 mV
+       - M1
+       - -18 mV
+     * - ff, 105 °C, 1.08 V
+       - 41 mV
+       - MB1
+       - 45 mV
+     * - ss, -40 °C, 1.32 V
+       - 136 mV
        - M2
+       - 103 mV
+     * - tt, 1.08 V
+       - 78 mV
+       - M2
+       - 68 mV
 
-  The input level is a current through an rppd resistor, so it follows the
-  passive corner while x1 follows the transistors. With fast transistors and
-  slow passives ina sits at 0.38 V against x1 at 0.57 V, and M1 falls into
-  triode. An input level that follows x1 rather than the sheet resistance
-  would mend it. The same run gives 60.1 dBΩ at ss with bcs passives hot,
-  under the 61 dBΩ target, since RF is 10% low there and T0 is 2.4, and
+  Three crossings still miss the row (see Input level following the passive
+  corner). The same run gives 60.1 dBΩ at ss with bcs passives hot, under
+  the 61 dBΩ target, since RF is 10% low there and T0 is 2.4, and
   18.9 pA/√Hz at ff hot with 1.08 V.
+
+Input level following the passive corner
+  The input level was a 100 µA replica current through an rppd resistor, so
+  ina followed the passive corner while x1 followed the transistors. M1 fell
+  18 mV into triode at ff with wcs passives hot. The fix derives the level
+  from a replica of M2's VGS (x1_replica, at M2's density). We tried three
+  forms of it on working copies of tia_bias, each with ``signoff sim`` of
+  the headroom bench at the five corners and at the crossings:
+
+  - vggl as x1_replica plus 100 µA through a resistor, with no input
+    replica. ina then follows VGS2 minus VGS1, which barely moves with the
+    process, and M1 kept -3 mV at ff with wcs passives hot, while the vggl
+    feed fell to 35 mV at ss_hot.
+  - ina_replica from a divider across x1_replica that takes 37% of it, with
+    25 µA in the input replica. M1 reached 48 mV at ff with wcs passives
+    hot, but ina now fell too far with x1, so MB1 kept 44 mV at ff_hot and
+    the vggl feed 46 mV at ss_hot, both corners of the row.
+  - The same divider taking about a quarter of x1_replica, with 100 µA in
+    the input replica, which adds a passive share. This is the design (arm
+    lengths 42.5 and 13.9 µm). The five corners hold with 52 mV or more,
+    and the least crossing margin rose from -18 to 16 mV.
+
+  The split arm cannot close the crossings. MB1 wants ina nearly constant
+  over the process, since its VDsat rises at ff while x1 falls, and M1
+  wants ina to follow the passive corner the other way. At ss with bcs
+  passives hot the vggl that MB1 needs lifts out_level, which starves the
+  follower replica. The crossings item stays open.
 
 Offset over 300 samples
   ``make offset300`` runs the offset bench at 300 mismatch samples at tt.
@@ -468,13 +505,14 @@ Layout
   every size from the cells. The script computes each wire's coordinates
   from the device positions: the Metal2 tracks of a row are stacked by the
   span of their nets, and a Metal3 vertical takes the nearest lane that
-  clears the others. It passes DRC and LVS in signoff/tia_layout.toml, with
-  334 devices matched (22 dummies dropped). Where it departs from the plan:
+  clears the others. It passed DRC and LVS in signoff/tia_layout.toml, with
+  383 devices matched at commit f7498ba, before the offset loop was drawn. Where it departs from the plan:
 
-  - The amplifier alone was 137 by 181 µm (24,673 µm²). With the
-    offset-cancellation loop the cell is 143 by 284 µm (40,713 µm², signoff
-    run signoff/tia_layout.toml at commit dfeee7c), since every group is its
-    own full-width row.
+  - The amplifier alone was 137 by 181 µm (24,673 µm²), and 152 by 193 µm
+    once the bias rows grew with the x1 replicas (commit f7498ba). With the
+    offset-cancellation loop the cell was 143 by 284 µm (40,713 µm², signoff
+    run signoff/tia_layout.toml at commit dfeee7c, before the x1 replicas),
+    since every group is its own full-width row.
   - Each half's RF strings stand on its own outer side next to its CF, so
     the RF pair is not interleaved. The R1 strings are interleaved and R2a
     and R2b sit at the ends of the load row.
