@@ -16,6 +16,7 @@ def fixture(folder, outa, outb):
     deck = Path(folder) / "fixture.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(f"* offset readout on ideal outputs\nvouta outa 0 {outa}\nvoutb outb 0 {outb}\n"
+                    "vdd vdd 0 1.2\nvocl_en ocl_en 0 0\n"
                     f"{control_block()}\n.end\n")
     return deck
 
