@@ -14,6 +14,7 @@ GROUND = "vss"
 KCL_TOLERANCE = 1e-7  # A
 BIAS_CELL = "tia_bias"
 AMP_CELL = "tia_amp"
+OFFSET_LOOP_LINE = "pocl"
 FEEDBACK_CELL = "tia_feedback"
 FEEDBACK_TIES = {"fba": "outa", "fbb": "outb"}
 
@@ -59,6 +60,9 @@ def flatten(cells, top, ties=None):
             return names.get(local, path + local)
         for group in cell.groups.values():
             if group.model == CMIM or group.decap:
+                continue
+            # the offset loop's bias branch feeds tia_ocl alone, which the sizing leaves out
+            if OFFSET_LOOP_LINE in group.nets:
                 continue
             nets = group.ends if group.model == RPPD else group.nets
             elements.append(Element(group, path, tuple(net(name) for name in nets)))

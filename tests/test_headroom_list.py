@@ -29,7 +29,18 @@ def subcircuits(paths):
     return cells
 
 
-def mos_devices(cells):
+# In the offset loop, switches (gates on vdd or the enable), diodes and the
+# monitor's rectifying mirrors, one of which is off by design, have no margin.
+SWITCH_GATES = ("vdd", "ocl_en", "enable_n")
+RECTIFIERS = ("xmcopy_mirror_a", "xmcopy_mirror_b")
+
+
+def exempt(cell, tokens):
+    drain, gate = tokens[1], tokens[2]
+    return cell == "tia_ocl" and (drain == gate or gate in SWITCH_GATES or group(tokens[0]) in RECTIFIERS)
+
+
+def mos_devices(cells, required=False):
     # {(cell, instance): model}, MOS decoupling capacitors left out
     devices = {}
     for cell, lines in cells.items():
@@ -37,7 +48,7 @@ def mos_devices(cells):
             if len(tokens) < 6 or tokens[5] not in MOS_MODELS:
                 continue
             drain, source = tokens[1], tokens[3]
-            if drain == source:
+            if drain == source or (required and exempt(cell, tokens)):
                 continue
             devices[(cell, tokens[0])] = tokens[5]
     return devices
@@ -86,7 +97,7 @@ def missing_groups(cells, blocks, probes):
             raise AssertionError(f"no {model} {instance} in {cell}")
         listed.add((cell, group(instance)))
     wired = set(blocks.values())
-    wanted = {(cell, group(instance)) for cell, instance in devices if cell in wired}
+    wanted = {(cell, group(instance)) for cell, instance in mos_devices(cells, required=True) if cell in wired}
     return sorted(wanted - listed)
 
 
@@ -104,7 +115,7 @@ def test_every_mos_group_is_probed():
 
 def test_wired_amplifier_has_every_block():
     blocks = set(blocks_of_wired(WIRED).values())
-    assert blocks == {"tia_bias", "tia_input", "tia_gain", "tia_follower", "tia_feedback"}
+    assert blocks == {"tia_bias", "tia_input", "tia_gain", "tia_follower", "tia_feedback", "tia_ocl"}
 
 
 def test_gain_current_sums_every_finger():
