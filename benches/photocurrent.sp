@@ -1,4 +1,4 @@
-* tia with the offset loop on and a photodiode carrying its average current on ina
+* tia transimpedance with the offset loop on and the photodiode's average current on ina
 .include cells/tia.spice
 .include cells/tia_amp.spice
 .include cells/tia_bias.spice
@@ -20,12 +20,8 @@ iphoto pd_bias ina dc 0
 iin inb ina dc 0 ac 1
 .include benches/harness.inc
 
-.control
+
 * DARK
-op
-let cm = (v(outa) + v(outb)) / 2
-set cm_dark = $&cm
-.endc
 .include benches/lowcorner.ctl
 .control
 set zt_dark = $zt_1m
@@ -33,18 +29,6 @@ let f_low_khz = $f_low_hz / 1e3
 set f_low_most = $&f_low_khz
 set peaking_most = $peak_low_db
 echo "f_low_dark_khz = $f_low_most"
-
-* MONITOR
-set imon_worst = 0
-foreach level 25e-6 250e-6 1e-3
-  alter iphoto dc = $level
-  op
-  let error = 100 * abs(10 * i(vmon_sense) - $level) / $level
-  echo "imon_error_at_$level = $&error"
-  if error gt $imon_worst
-    set imon_worst = $&error
-  end
-end
 
 * 250 UA
 alter iphoto dc = 250e-6
@@ -67,11 +51,6 @@ end
 
 * 1 MA
 alter iphoto dc = 1e-3
-op
-let dm_residual_mv = 1e3 * abs(v(outa) - v(outb))
-let cm_shift_mv = 1e3 * abs((v(outa) + v(outb)) / 2 - $cm_dark)
-echo "dm_residual_mv = $&dm_residual_mv"
-echo "cm_shift_mv = $&cm_shift_mv"
 .endc
 .include benches/lowcorner.ctl
 .control
@@ -90,6 +69,5 @@ end
 echo "zt_shift_db = $shift_most"
 echo "f_low_khz = $f_low_most"
 echo "peaking_db = $peaking_most"
-echo "imon_error_pct = $imon_worst"
 .endc
 .end

@@ -51,6 +51,7 @@ xmconvert_a_4 converter_a ia converter_sa vss sg13_lv_nmos w=10u l=0.13u ng=1
 xrdega converter_sa vss vss rppd w=2u l=7.7u ; 1 kohm, which evens the loop gain from dark to 1 mA
 xmconvert_diode_a_1 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 50 uA at full range, a twentieth of the trim current
 xmconvert_diode_a_2 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_decap_a vdd converter_a vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ; to vdd, so supply ripple does not reach the trim current through the mirror's gate
 xmconvert_copy_a_1 ga converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_copy_a_2 ga converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmgate_a ga ga gate_sa vss sg13_lv_nmos w=5u l=0.13u ng=1 ; half a trim finger
@@ -66,6 +67,7 @@ xmconvert_b_4 converter_b ib converter_sb vss sg13_lv_nmos w=10u l=0.13u ng=1
 xrdegb converter_sb vss vss rppd w=2u l=7.7u
 xmconvert_diode_b_1 converter_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_diode_b_2 converter_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_decap_b vdd converter_b vdd vdd sg13_lv_pmos w=10u l=10u ng=1
 xmconvert_copy_b_1 gb converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_copy_b_2 gb converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmgate_b gb gb gate_sb vss sg13_lv_nmos w=5u l=0.13u ng=1
@@ -139,14 +141,22 @@ xmswitchb_10 tsb vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 * MONITOR
 * imon sources the difference of the two trim currents over ten, whichever
 * input carries the light, so the idle current drops out.
-xmcopy_a1 copy_pa ga copy_sa1 vss sg13_lv_nmos w=10u l=0.13u ng=1 ; one trim finger, a tenth
+xmcascode_feed_a cascode_a pocl vdd vdd sg13_lv_pmos w=16u l=10u ng=1 ; about eight bias units
+xmcascode_level_a cascode_a cascode_a ina vss sg13_lv_nmos w=5u l=0.13u ng=1 ; a cascode's width, so the copies sit at the input level near 20 uA of light
+xmcascode_feed_b cascode_b pocl vdd vdd sg13_lv_pmos w=16u l=10u ng=1
+xmcascode_level_b cascode_b cascode_b inb vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmcopy_a1 copy_ca1 ga copy_sa1 vss sg13_lv_nmos w=10u l=0.13u ng=1 ; one trim finger, a tenth
 xmcopy_switch_a1 copy_sa1 vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ; one switch finger
-xmcopy_a2 excess_a ga copy_sa2 vss sg13_lv_nmos w=10u l=0.13u ng=1
+xmcopy_cascode_a1 copy_pa cascode_a copy_ca1 vss sg13_lv_nmos w=20u l=0.13u ng=1 ; holds the copy near the input level, since the short copies run high in weak inversion at 0.7 V
+xmcopy_a2 copy_ca2 ga copy_sa2 vss sg13_lv_nmos w=10u l=0.13u ng=1
 xmcopy_switch_a2 copy_sa2 vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=1
-xmcopy_b1 copy_pb gb copy_sb1 vss sg13_lv_nmos w=10u l=0.13u ng=1 ; matches xmcopy_a1
+xmcopy_cascode_a2 excess_a cascode_a copy_ca2 vss sg13_lv_nmos w=20u l=0.13u ng=1
+xmcopy_b1 copy_cb1 gb copy_sb1 vss sg13_lv_nmos w=10u l=0.13u ng=1 ; matches xmcopy_a1
 xmcopy_switch_b1 copy_sb1 vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=1
-xmcopy_b2 excess_b gb copy_sb2 vss sg13_lv_nmos w=10u l=0.13u ng=1
+xmcopy_cascode_b1 copy_pb cascode_b copy_cb1 vss sg13_lv_nmos w=20u l=0.13u ng=1
+xmcopy_b2 copy_cb2 gb copy_sb2 vss sg13_lv_nmos w=10u l=0.13u ng=1
 xmcopy_switch_b2 copy_sb2 vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+xmcopy_cascode_b2 excess_b cascode_b copy_cb2 vss sg13_lv_nmos w=20u l=0.13u ng=1
 xmcopy_diode_a_1 copy_pa copy_pa vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; two fingers, 50 uA each at 1 mA
 xmcopy_diode_a_2 copy_pa copy_pa vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmcopy_mirror_a_1 excess_b copy_pa vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; takes a's share out of b's excess
@@ -155,14 +165,22 @@ xmcopy_diode_b_1 copy_pb copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; matche
 xmcopy_diode_b_2 copy_pb copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmcopy_mirror_b_1 excess_a copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmcopy_mirror_b_2 excess_a copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmexcess_diode_a_1 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; conducts only while a carries more
-xmexcess_diode_a_2 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmexcess_out_a_1 imon excess_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmexcess_out_a_2 imon excess_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmexcess_diode_b_1 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; matches xmexcess_diode_a
-xmexcess_diode_b_2 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmexcess_out_b_1 imon excess_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmexcess_out_b_2 imon excess_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmexcess_diode_a_1 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; long, so imon follows the diode at any output level
+xmexcess_diode_a_2 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_diode_a_3 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_diode_a_4 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_a_1 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_a_2 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_a_3 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_a_4 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_diode_b_1 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; matches xmexcess_diode_a
+xmexcess_diode_b_2 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_diode_b_3 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_diode_b_4 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_b_1 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_b_2 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_b_3 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_out_b_4 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 
 * ENABLE
 xmenable_invp enable_n ocl_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
