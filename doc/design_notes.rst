@@ -460,12 +460,27 @@ Converter range at ff_hot
   gate, which keeps 5 µA or more in the converter at dark.
 
 Monitor copies at twice the current
-  The monitor copies of the trim fingers (L 0.13 µm) work at 0.6 to 0.8 V of
-  VDS against the trim sinks' 0.3 V, and in weak inversion the short nMOS
-  copies carry about twice as much. Ten times imon read 119% high at 25 µA,
-  63% high at 250 µA and 2.5% high at 1 mA (photocurrent bench at tt). A
-  cascode at the input level would hold the copies at the trim sinks' VDS.
-  Not mended yet; the ocl_monitor row is pending.
+  The monitor copies of the trim fingers (L 0.13 µm) first worked at 0.6 to
+  0.8 V of VDS against the trim sinks' 0.3 V, and in weak inversion the short
+  nMOS copies carried about twice as much. Ten times imon read 119% high at
+  25 µA, 63% high at 250 µA and 2.5% high at 1 mA (photocurrent bench at tt,
+  commit dbefbf6). Each copy now has a cascode whose gate sits one VGS over
+  its own input, and the output mirrors are 1 µm long, since at L 0.3 µm the
+  output into imon ran 15% over its diode. The copies still follow the input
+  level only near one current, because the short devices' DIBL is strong: the
+  transfer now reads 9 to 16% high at 25 µA and 7 to 16% low at 1 mA into
+  10 kΩ over the corners (second attempt, commit 515ff6f). Trim fingers of
+  L 0.5 µm would cut the DIBL, but they drop the trim gates at ff_hot to
+  0.03 V, where the bleed no longer keeps the converter on.
+
+Supply rejection with the offset loop
+  With the loop in place the project's psrr_dm row reads -16 dB at 100 MHz
+  in the worst mismatch sample at tt (signoff run at commit 1f7b9be), against
+  -40 dB before it. With ocl_en low it reads -27 dB, so most of it is the
+  trim sinks' current following the supply through the loop's bias, and the
+  rest comes with the idle trim current itself. Decoupling the converter
+  mirrors' gates to vdd moved it only to -20 dB. Not mended yet; psrr_dm is
+  pending.
 
 Start-up of the offset loop
   After the supply ramp the integrator capacitors start at 0 V and the pair's
