@@ -66,12 +66,12 @@ foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xm
 + xfollower.xm3a_1.nsg13_lv_nmos xfollower.xm3b_1.nsg13_lv_nmos xfollower.xmb3a_1.nsg13_lv_nmos
 + xfollower.xmb3b_1.nsg13_lv_nmos xbias.xmiref_diode_1.nsg13_lv_nmos
 + xbias.xmpref_sink_1.nsg13_lv_nmos xbias.xmpref_diode_1.nsg13_lv_pmos
-+ xbias.xmvggl_feed_1.nsg13_lv_pmos xbias.xminput_replica.nsg13_lv_nmos
++ xbias.xmvggl_feed_1.nsg13_lv_pmos xbias.xminput_replica_1.nsg13_lv_nmos xbias.xmx1_replica.nsg13_lv_nmos xbias.xmx1_replica_feed_1.nsg13_lv_pmos
 + xbias.xmnsink_feed_1.nsg13_lv_pmos xbias.xmnsink_diode.nsg13_lv_nmos
 + xbias.xmnfol_feed_1.nsg13_lv_pmos xbias.xmnfol_diode.nsg13_lv_nmos
 + xbias.xmcascode_replica.nsg13_lv_nmos xbias.xmpsrc_diode_1.nsg13_lv_pmos
-+ xbias.xmpsrc_sink_1.nsg13_lv_nmos xbias.xmx1_feed_1.nsg13_lv_pmos xbias.xmx1_diode.nsg13_lv_nmos
-+ xbias.xmx1_copy.nsg13_lv_nmos xbias.xmx1_return_1.nsg13_lv_pmos xbias.xmr1_diode.nsg13_lv_pmos
++ xbias.xmpsrc_sink_1.nsg13_lv_nmos xbias.xmx1_feed_1.nsg13_lv_pmos xbias.xmx1_diode_1.nsg13_lv_nmos
++ xbias.xmx1_copy_1.nsg13_lv_nmos xbias.xmx1_return_1.nsg13_lv_pmos xbias.xmr1_diode_1.nsg13_lv_pmos
 + xbias.xmr1_copy.nsg13_lv_pmos xbias.xmpbleed_diode_1.nsg13_lv_pmos
 + xbias.xmpbleed_sink_1.nsg13_lv_nmos xbias.xmout_replica.nsg13_lv_nmos
 + xbias.xmout_sink_1.nsg13_lv_nmos xbias.xmfollower_replica.nsg13_lv_nmos

@@ -1,4 +1,4 @@
-.subckt tia_bias vdd vss iref vggl vcas nsink psrc pbleed nfol pocl
+.subckt tia_bias vdd vss iref vggl vcas nsink psrc pbleed nfol
 
 * REFERENCE
 xmiref_diode_1 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1 ; long, so the copies hold 25 uA a finger
@@ -19,8 +19,18 @@ xmvggl_feed_1 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 100 uA into the
 xmvggl_feed_2 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmvggl_feed_3 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmvggl_feed_4 vggl pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xminput_replica vggl vggl ina_replica vss sg13_lv_nmos w=5u l=0.25u ng=1 ; denser than M1, so ina sits a little above ina_replica
-xrinput_level ina_replica vss vss rppd w=2u l=18u ; input level near 0.32 V, low enough for M1 at ff_hot
+xminput_replica_1 vggl vggl ina_replica vss sg13_lv_nmos w=4u l=0.25u ng=1 ; M1's density, so ina sits at ina_replica
+xminput_replica_2 vggl vggl ina_replica vss sg13_lv_nmos w=4u l=0.25u ng=1
+xrinput_level ina_replica vss vss rppd w=2u l=13.9u ; with the split arm, ina near 0.33 V, about half of it a fixed share of x1_replica
+xrinput_split x1_replica ina_replica vss rppd w=2u l=42.5u
+xmx1_replica_feed_1 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 175 uA, of which the split arm takes about 40
+xmx1_replica_feed_2 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_replica_feed_3 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_replica_feed_4 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_replica_feed_5 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_replica_feed_6 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_replica_feed_7 x1_replica pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_replica x1_replica x1_replica vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M2's density, so the input level falls with x1 at the fast corners
 xmvggl_decap_1 vss vggl vss vss sg13_lv_nmos w=10u l=5u ng=1 ; holds the common-gate's gate at AC ground
 xmvggl_decap_2 vss vggl vss vss sg13_lv_nmos w=10u l=5u ng=1
 
@@ -54,20 +64,59 @@ xmpsrc_diode_1 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 2 of M1P's 16 
 xmpsrc_diode_2 psrc psrc vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmpsrc_sink_1 psrc nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1 ; 2 of MB1's 16 fingers
 xmpsrc_sink_2 psrc nsink vss vss sg13_lv_nmos w=10u l=0.75u ng=1
-xrr1_replica_1 vdd r1_replica vss rppd w=2u l=26u ; about 6 times R1, short of 8 so that M1P injects less and the outputs sit near 0.25 V at ff_cold
+xrr1_replica_1 vdd r1_replica vss rppd w=2u l=26u ; four strings of about 6 times R1, short of 8 so that M1P injects less and the outputs sit near 0.25 V at ff_cold
 xrr1_replica_2 r1_replica x1_level vss rppd w=2u l=26u
-xmx1_feed_1 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; fixed 100 uA, so the level diode's density barely follows vdd
+xrr1_replica_3 vdd r1_replica_2 vss rppd w=2u l=26u
+xrr1_replica_4 r1_replica_2 x1_level vss rppd w=2u l=26u
+xrr1_replica_5 vdd r1_replica_3 vss rppd w=2u l=26u
+xrr1_replica_6 r1_replica_3 x1_level vss rppd w=2u l=26u
+xrr1_replica_7 vdd r1_replica_4 vss rppd w=2u l=26u
+xrr1_replica_8 r1_replica_4 x1_level vss rppd w=2u l=26u
+xmx1_feed_1 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; fixed 400 uA, so the level diode's density barely follows vdd
 xmx1_feed_2 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmx1_feed_3 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmx1_feed_4 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmx1_diode x1_level x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M2's density, so x1_level follows x1
-xmx1_copy r1_current x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmx1_return_1 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; takes the fixed 100 uA back out
+xmx1_feed_5 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_6 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_7 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_8 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_9 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_10 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_11 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_12 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_13 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_14 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_15 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_feed_16 x1_level pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_diode_1 x1_level x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M2's density, so x1_level follows x1; four times the current, since psrc multiplies its mismatch by eight
+xmx1_diode_2 x1_level x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_diode_3 x1_level x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_diode_4 x1_level x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_copy_1 r1_current x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_copy_2 r1_current x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_copy_3 r1_current x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_copy_4 r1_current x1_level vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmx1_return_1 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; takes the fixed 400 uA back out
 xmx1_return_2 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmx1_return_3 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmx1_return_4 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmr1_diode r1_current r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmr1_copy psrc r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; subtracts the R1 replica current at psrc
+xmx1_return_5 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_6 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_7 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_8 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_9 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_10 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_11 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_12 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_13 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_14 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_15 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmx1_return_16 r1_current pref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr1_diode_1 r1_current r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr1_diode_2 r1_current r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr1_diode_3 r1_current r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr1_diode_4 r1_current r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmr1_copy psrc r1_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; subtracts a quarter of the R1 replica current at psrc
 xmpsrc_decap_1 vdd psrc vdd vdd sg13_lv_pmos w=10u l=5u ng=1 ; to vdd, so the injection's VSG rides on the supply
 xmpsrc_decap_2 vdd psrc vdd vdd sg13_lv_pmos w=10u l=5u ng=1
 
@@ -91,13 +140,4 @@ xmr2_copy_2 pbleed r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmr2_copy_3 pbleed r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmpbleed_decap_1 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1 ; to vdd, so the bleed's VSG rides on the supply
 xmpbleed_decap_2 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1
-
-* POCL
-xmpocl_feed pocl iref vss vss sg13_lv_nmos w=1u l=4u ng=1 ; about 1.7 uA, a sixtieth of iref
-xmpocl_diode_1 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; six offset-loop units of about 280 nA
-xmpocl_diode_2 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-xmpocl_diode_3 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-xmpocl_diode_4 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-xmpocl_diode_5 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-xmpocl_diode_6 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 .ends tia_bias

@@ -24,7 +24,7 @@ FEEDBACK_TIES = {"fba": "outa", "fbb": "outb"}
 BIAS_STEPS = (
     (("iref",), lambda vdd: (0.55,)),
     (("pref",), lambda vdd: (vdd - 0.6,)),
-    (("vggl", "ina_replica"), lambda vdd: (0.95, 0.33)),
+    (("vggl", "ina_replica", "x1_replica"), lambda vdd: (0.81, 0.33, 0.65)),
     (("nsink",), lambda vdd: (0.55,)),
     (("nfol",), lambda vdd: (0.55,)),
     (("vcas", "tail_level"), lambda vdd: (0.85, 0.3)),
