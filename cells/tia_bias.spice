@@ -1,4 +1,4 @@
-.subckt tia_bias vdd vss iref vggl vcas nsink psrc pbleed nfol
+.subckt tia_bias vdd vss iref vggl vcas nsink psrc pbleed nfol pocl
 
 * REFERENCE
 xmiref_diode_1 iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1 ; long, so the copies hold 25 uA a finger
@@ -140,4 +140,13 @@ xmr2_copy_2 pbleed r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmr2_copy_3 pbleed r2_current vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmpbleed_decap_1 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1 ; to vdd, so the bleed's VSG rides on the supply
 xmpbleed_decap_2 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1
+
+* POCL
+xmpocl_feed pocl iref vss vss sg13_lv_nmos w=1u l=4u ng=1 ; about 1.7 uA, a sixtieth of iref
+xmpocl_diode_1 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; six offset-loop units of about 280 nA
+xmpocl_diode_2 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+xmpocl_diode_3 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+xmpocl_diode_4 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+xmpocl_diode_5 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+xmpocl_diode_6 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 .ends tia_bias
