@@ -9,6 +9,10 @@ from tia_rows import (STRING_GAP, TRACK_PITCH, Canvas, MosRow, ResistorRow, devi
                       snap, stack, vertical, vwire)
 
 ROW_GAP = 0.6
+END_CLEARANCE = 1.0   # resistor ends' Metal3 verticals, centre to centre
+SLIDES = [0.05 * step for step in range(120)]
+LINE_STARTS = [0.35 * step * sign for step in range(11) for sign in (1, -1)]
+STRING_SHIFTS = sorted((0.05 * step * sign for step in range(120) for sign in (1, -1)), key=abs)
 
 
 # BIAS RESISTORS
@@ -31,11 +35,37 @@ def resistor_units(devices, cell_devices):
     return sorted(units, key=lambda unit: -sum(microns(piece.l) for piece in unit))
 
 
+def clears(xs, blocked):
+    return all(abs(a - b) >= END_CLEARANCE for a in xs for b in blocked)
+
+
+def slide(ends_at, blocked, shifts):
+    """First shift in shifts at which every end clears the verticals that rise past it from below."""
+    return next((shift for shift in shifts if clears(ends_at(shift), blocked)), None)
+
+
+def pack_line(units, start, blocked):
+    """Units left to right from start, each sliding right until its ends clear; returns the lefts and the end."""
+    lefts, x = [], start
+    for unit in units:
+        length = unit_length(unit)
+        shift = slide(lambda s: [x + s - 0.28, x + s + length + 0.28], blocked, SLIDES)
+        if shift is None:
+            return None
+        lefts.append(x + shift)
+        x += shift + length + 2.0
+    return lefts, x - 2.0
+
+
+def unit_length(unit):
+    return sum(microns(piece.l) for piece in unit) + 1.1 * (len(unit) - 1)
+
+
 def bias_resistors(canvas, devices, cell_devices, y, width_limit, below=()):
     """Long rppd pieces laid on their side in lines; returns each end as (net, x, y) on Metal3."""
     lines = []
     for unit in resistor_units(devices, cell_devices):
-        length = sum(microns(piece.l) for piece in unit) + 1.1 * (len(unit) - 1)
+        length = unit_length(unit)
         for line in lines:
             if line["length"] + 2.0 + length <= width_limit:
                 line["units"].append(unit)
@@ -46,34 +76,31 @@ def bias_resistors(canvas, devices, cell_devices, y, width_limit, below=()):
     ends, placed = [], list(below)
     line_y, extent = y, 0.0
     for line in lines:
-        # shift a line until none of its ends sits over the Metal3 of an end below
-        for offset in [0.0] + [step * sign for step in (0.7, 1.4, 2.1, 2.8, 3.5, 4.2, 4.9) for sign in (1, -1)]:
-            xs = []
-            x = -line["length"] / 2 + offset
-            for unit in line["units"]:
-                for index, piece in enumerate(unit):
-                    xs += [x - 0.28, x + microns(piece.l) + 0.28]
-                    x += microns(piece.l) + (1.1 if index < len(unit) - 1 else 2.0)
-            if all(abs(a - b) >= 1.0 for a in xs for b in placed):
-                break
-        x = -line["length"] / 2 + offset
+        # Every end's vertical rises through the lines above it, so each unit slides along its line
+        # until its ends clear all verticals from below; the start that keeps the line narrowest wins.
+        options = [pack_line(line["units"], -line["length"] / 2 + offset, placed) for offset in LINE_STARTS]
+        options = [option for option in options if option is not None]
+        if not options:
+            raise RuntimeError(f"{line['units'][0][0].name} finds no place for its ends between the verticals below")
+        lefts, right = min(options, key=lambda option: max(-option[0][0], option[1]))
         width = max(microns(piece.w) for unit in line["units"] for piece in unit)
-        for unit in line["units"]:
+        for unit, x in zip(line["units"], lefts):
             for index, piece in enumerate(unit):
                 length = microns(piece.l)
                 canvas.place(canvas.pcell("rppd", w=piece.w, l=piece.l, b="0"), x + length, line_y, rotation=90)
                 centre_y = line_y + microns(piece.w) / 2
-                left, right = piece.nets[0], piece.nets[1]
+                left, right_net = piece.nets[0], piece.nets[1]
                 if index == 0:
                     ends.append((left, x - 0.28, centre_y))
                     placed.append(x - 0.28)
                 if index == len(unit) - 1:
-                    ends.append((right, x + length + 0.28, centre_y))
+                    ends.append((right_net, x + length + 0.28, centre_y))
                     placed.append(x + length + 0.28)
                 else:
-                    canvas.box("Metal1", x + length + 0.13, centre_y - 0.6, x + length + 1.1 - 0.13, centre_y + 0.6, right)
-                x += length + (1.1 if index < len(unit) - 1 else 2.0)
-        extent = max(extent, line["length"] / 2 + abs(offset) + 0.7)
+                    canvas.box("Metal1", x + length + 0.13, centre_y - 0.6, x + length + 1.1 - 0.13, centre_y + 0.6,
+                               right_net)
+                x += length + 1.1
+        extent = max(extent, -lefts[0] + 0.7, right + 0.7)
         line_y += width + STRING_GAP
     for net, x, yy in ends:
         stack(canvas, net, x, yy, "Metal1", "Metal3")
@@ -163,10 +190,9 @@ def sense_strings(canvas, strings, y, width_limit):
             last = lefts[-1] + length + 0.28 if (len(lines) - 1) % 2 == 0 else lefts[-1] - 0.28
             return first, last
 
-        # shift the string until its ends clear the Metal3 of every end below
-        for shift in [0.0] + [step * sign for step in (1.4, 2.8, 4.2, 5.6) for sign in (1, -1)]:
-            if all(abs(a - b) >= 1.0 for a in end_xs(shift) for b in placed):
-                break
+        shift = slide(end_xs, placed, STRING_SHIFTS)
+        if shift is None:
+            raise RuntimeError(f"{string[0].name} finds no place for its ends between the verticals below")
         placed += end_xs(shift)
         previous = None
         for index, pieces in enumerate(lines):
