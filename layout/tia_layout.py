@@ -4,9 +4,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tia_cells import common_centroid, framed, group, interdigitate, microns, read_cells  # noqa: E402
-from tia_rows import (STRING_GAP, TRACK_PITCH, Canvas, MosRow, ResistorRow, device_x, hwire,  # noqa: E402
-                      snap, stack, vertical, vwire)
+from tia_cells import Device, common_centroid, framed, group, interdigitate, microns, read_cells  # noqa: E402
+from tia_rows import (STRING_GAP, TRACK_PITCH, Canvas, MosRow, ResistorRow, hwire, row_width, snap,  # noqa: E402
+                      stack, vertical, vwire)
 
 ROW_GAP = 0.6
 END_CLEARANCE = 1.0   # resistor ends' Metal3 verticals, centre to centre
@@ -276,9 +276,8 @@ def build(cells, out):
     d, _ = read_cells(cells, "tia")
     canvas = Canvas("tia")
     n_power, p_power = ("vss", "vdd"), ("vdd", "vss")
-    rows = {}
-    bias = cell_devices(cells, "tia_bias")
-    bias = [d[dev.name] for dev in bias]
+    bias = [d[dev.name] for dev in cell_devices(cells, "tia_bias")]
+    loop = [d[dev.name] for dev in cell_devices(cells, "tia_ocl")]
 
     # DECOUPLING, BESIDE THE GATES IT HOLDS
     main_gates = {"nsink": "mb1_1", "vggl": "m1", "psrc": "m1p_1", "vcas": "m2", "pbleed": "mp2", "nfol": "mb3"}
@@ -290,39 +289,26 @@ def build(cells, out):
     pocl = group(d, "xmpocl_diode")
     moved |= {dev.name for dev in pocl}
 
-    def next_row(name, devices, power):
-        nonlocal y
-        devices = framed(devices, decaps.get(name, []))
-        rows[name] = MosRow(canvas, name, devices, 0.0, y, power, mirrored=not name.startswith(("bias", "ocl")))
-        y = rows[name].top_y + ROW_GAP + 2.3
-
-    # SENSE STRINGS AND BIAS RESISTORS
-    strings = [group(d, "xrbleeda"), group(d, "xrsa"), group(d, "xrsb"), group(d, "xrbleedb")]
-    sense_ends, y, sense_extent = sense_strings(canvas, strings, 1.0, 80.0)
-    degeneration = [d["xrdega"], d["xrdegb"]]
-    resistor_ends, y, extent = bias_resistors(canvas, d, bias + degeneration, y, 72.0,
-                                              below=[x for _, x, _ in sense_ends])
-    resistor_ends += sense_ends
-    extent = max(extent, sense_extent)
-
-    # BIAS
-    y += 2.3
-    rest = [dev for dev in bias if dev.model != "rppd" and dev.name not in moved]
-    next_row("bias_n", [dev for dev in rest if "nmos" in dev.model], n_power)
-    next_row("bias_p", [dev for dev in rest if "pmos" in dev.model], p_power)
-
-    # OFFSET LOOP
     def pick(*names):
         return [d[name] for name in names]
 
-    next_row("ocl_n1", pick("xmenable_invn", "xmgate_switch_a", "xmgate_a", "xmpull_a", "xmselect_diode", "xmpull_b",
-                            "xmgate_b", "xmgate_switch_b", "xmq_replica", "xmq_switch"), n_power)
+    # ROW PLAN, BOTTOM UP
+    # Each row holds one or more arrays, each framed by its own dummies. The converter and monitor-copy
+    # array shares the bias nMOS row, since on a row of its own it filled a quarter of the width.
+    plan = {}
+    rest = [dev for dev in bias if dev.model != "rppd" and dev.name not in moved]
     converters = interdigitate(group(d, "xmconvert_a"), group(d, "xmconvert_b"))
-    next_row("ocl_n2", pick("xmcopy_switch_a1", "xmcopy_a1", "xmcopy_switch_a2", "xmcopy_a2", "xmenable_shortn")
-             + converters + pick("xmcopy_b2", "xmcopy_switch_b2", "xmcopy_b1", "xmcopy_switch_b1"), n_power)
-    next_row("ocl_p1", pick("xmenable_shortp", "xmsense_capa", "xmia", "xmtail", "xmib", "xmsense_capb"), p_power)
-    next_row("ocl_p2", pick("xmenable_invp") + pocl[:2]
-             + pick("xmselect_a", "xmselect_q", "xmselect_tail", "xmselect_b"), p_power)
+    plan["bias_n"] = ([[dev for dev in rest if "nmos" in dev.model],
+                       pick("xmcopy_switch_a1", "xmcopy_a1", "xmcopy_switch_a2", "xmcopy_a2", "xmenable_shortn")
+                       + converters + pick("xmcopy_b2", "xmcopy_switch_b2", "xmcopy_b1", "xmcopy_switch_b1")], n_power)
+    plan["bias_p"] = ([[dev for dev in rest if "pmos" in dev.model]], p_power)
+
+    # offset loop
+    plan["ocl_n1"] = ([pick("xmenable_invn", "xmgate_switch_a", "xmgate_a", "xmpull_a", "xmselect_diode", "xmpull_b",
+                            "xmgate_b", "xmgate_switch_b", "xmq_replica", "xmq_switch")], n_power)
+    plan["ocl_p1"] = ([pick("xmenable_shortp", "xmsense_capa", "xmia", "xmtail", "xmib", "xmsense_capb")], p_power)
+    plan["ocl_p2"] = ([pick("xmenable_invp") + pocl[:2] + pick("xmselect_a", "xmselect_q", "xmselect_tail",
+                                                                "xmselect_b")], p_power)
     mirrors = []
     for half in ("a", "b"):
         other = "b" if half == "a" else "a"
@@ -330,39 +316,86 @@ def build(cells, out):
                 + group(d, f"xmcopy_diode_{half}") + group(d, f"xmcopy_mirror_{other}")
                 + group(d, f"xmexcess_diode_{half}") + group(d, f"xmexcess_out_{half}"))
         mirrors.append(side if half == "a" else list(reversed(side)))
-    next_row("ocl_p3", mirrors[0] + pocl[2:] + pick("xmq_feed") + mirrors[1], p_power)
+    plan["ocl_p3"] = ([mirrors[0] + pocl[2:] + pick("xmq_feed") + mirrors[1]], p_power)
 
-    # INPUT STAGE, TRIM SINKS BESIDE MB1
+    # input stage, trim sinks beside MB1
     first, second = common_centroid(group(d, "xmb1a"), group(d, "xmb1b"))
     trims = common_centroid(group(d, "xmtrima"), group(d, "xmtrimb"))
     switches = common_centroid(group(d, "xmswitcha"), group(d, "xmswitchb"))
     for name, sinks, trim, switch in (("mb1_1", first, trims[0], switches[0]), ("mb1_2", second, trims[1], switches[1])):
         half = len(trim) // 2
-        next_row(name, switch[:half] + trim[:half] + [None] + sinks + [None] + trim[half:] + switch[half:], n_power)
-    next_row("m1", interdigitate(group(d, "xm1a"), group(d, "xm1b")), n_power)
+        plan[name] = ([switch[:half] + trim[:half] + [None] + sinks + [None] + trim[half:] + switch[half:]], n_power)
+    plan["m1"] = ([interdigitate(group(d, "xm1a"), group(d, "xm1b"))], n_power)
     first, second = common_centroid(group(d, "xm1pa"), group(d, "xm1pb"))
-    next_row("m1p_1", first, p_power)
-    next_row("m1p_2", second, p_power)
+    plan["m1p_1"] = ([first], p_power)
+    plan["m1p_2"] = ([second], p_power)
+    plan["loads"] = None
 
-    # LOADS
-    r1a, r1b = group(d, "xr1a"), group(d, "xr1b")
-    half = len(r1a) // 2
-    strings = [[d["xr2a"]], r1a[:half], r1b[:half], r1a[half:], r1b[half:], [d["xr2b"]]]
-    below = [d["xr2a"].nets[1], r1a[-1].nets[1], "vdd", r1b[-1].nets[1], d["xr2b"].nets[1]]
-    y += 1.0 + TRACK_PITCH * len(below) - 2.3
-    rows["loads"] = ResistorRow(canvas, "loads", strings, 0.0, y, below, ["vdd"])
-    y = rows["loads"].top_y + ROW_GAP + 2.3
-
-    # GAIN STAGE
+    # gain stage and follower
     m2 = interdigitate(group(d, "xm2a"), group(d, "xm2b"))
     m2c = interdigitate(group(d, "xm2ca"), group(d, "xm2cb"))
     half = len(m2c) // 2
-    next_row("m2", m2c[:half] + m2 + m2c[half:], n_power)
-    next_row("mp2", interdigitate(group(d, "xmp2a"), group(d, "xmp2b")), p_power)
+    plan["m2"] = ([m2c[:half] + m2 + m2c[half:]], n_power)
+    plan["mp2"] = ([interdigitate(group(d, "xmp2a"), group(d, "xmp2b"))], p_power)
+    plan["m3"] = ([interdigitate(group(d, "xm3a"), group(d, "xm3b"))], n_power)
+    plan["mb3"] = ([interdigitate(group(d, "xmb3a"), group(d, "xmb3b"))], n_power)
 
-    # FOLLOWER
-    next_row("m3", interdigitate(group(d, "xm3a"), group(d, "xm3b")), n_power)
-    next_row("mb3", interdigitate(group(d, "xmb3a"), group(d, "xmb3b")), n_power)
+    def row_devices(name):
+        arrays, _ = plan[name]
+        devices = framed(arrays[0], decaps.get(name, []))
+        for array in arrays[1:]:
+            devices += framed(array)
+        return devices
+
+    # LOOP DEVICES NOT PLACED BY NAME
+    # A loop device that no pick or group above names still gets drawn, so that the layout never
+    # silently loses it: a MOS goes to the loop row of its kind that stays narrowest, a resistor
+    # to the bias resistor lines.
+    sense = [group(d, "xrbleeda"), group(d, "xrsa"), group(d, "xrsb"), group(d, "xrbleedb")]
+    resistors = bias + [d["xrdega"], d["xrdegb"]]
+    placed = {dev.name for entry in plan.values() if entry for array in entry[0] for dev in array
+              if isinstance(dev, Device)}
+    placed |= {dev.name for string in sense for dev in string}
+    placed |= {dev.name for dev in resistors + group(d, "xcia") + group(d, "xcib")}
+    extras = {}
+    for dev in loop:
+        if dev.name in placed:
+            continue
+        if dev.model == "rppd":
+            resistors.append(dev)
+        elif dev.model == "cap_cmim":
+            raise ValueError(f"{dev.name}: only the integrator units xcia and xcib have a place in the MIM array")
+        else:
+            power = n_power if "nmos" in dev.model else p_power
+            homes = [name for name in plan if name.startswith(("ocl", "bias")) and plan[name][1] == power]
+            home = min(homes, key=lambda name: row_width(row_devices(name) + extras.get(name, []) + [dev]))
+            extras.setdefault(home, []).append(dev)
+    for name, devices in extras.items():
+        plan[name][0].append(devices)
+    widest = max(row_width(row_devices(name)) for name in plan if plan[name])
+
+    # SENSE STRINGS AND BIAS RESISTORS
+    sense_ends, y, sense_extent = sense_strings(canvas, sense, 1.0, 80.0)
+    resistor_ends, y, extent = bias_resistors(canvas, d, resistors, y, widest - 4.0,
+                                              below=[x for _, x, _ in sense_ends])
+    resistor_ends += sense_ends
+    extent = max(extent, sense_extent)
+
+    # ROWS
+    y += 2.3
+    rows = {}
+    for name, entry in plan.items():
+        if entry is None:
+            r1a, r1b = group(d, "xr1a"), group(d, "xr1b")
+            half = len(r1a) // 2
+            strings = [[d["xr2a"]], r1a[:half], r1b[:half], r1a[half:], r1b[half:], [d["xr2b"]]]
+            below = [d["xr2a"].nets[1], r1a[-1].nets[1], "vdd", r1b[-1].nets[1], d["xr2b"].nets[1]]
+            y += 1.0 + TRACK_PITCH * len(below) - 2.3
+            rows[name] = ResistorRow(canvas, name, strings, 0.0, y, below, ["vdd"])
+        else:
+            rows[name] = MosRow(canvas, name, row_devices(name), 0.0, y, entry[1],
+                                mirrored=not name.startswith(("bias", "ocl")))
+        y = rows[name].top_y + ROW_GAP + 2.3
     top = rows["mb3"].top_y + 1.0
 
     core = max([abs(row.x0) for row in rows.values()] + [abs(row.x1) for row in rows.values()] + [extent]) + 1.0
@@ -405,6 +438,10 @@ def users(row, net):
     return [row.x0, row.x1] if net in row.sd or net in row.above else []
 
 
+def narrowest(row, net):
+    return min((width for pin_net, _, width, kind in row.pins if pin_net == net and kind == "sd"), default=1e9)
+
+
 def wire(canvas, d, rows, resistor_ends, core, top, buses):
     r = rows
     order = list(r)
@@ -443,18 +480,24 @@ def wire(canvas, d, rows, resistor_ends, core, top, buses):
     done = {net for net, _, _, _ in links}
 
     # BIAS AND OFFSET-LOOP NETS
+    # A vertical stands over the narrowest devices that carry its net on a source or drain, since their
+    # tracks can't reach far along the row before they must leave the lowest slot.
+    homes = [r["bias_p"], r["bias_n"]] + [r[name] for name in order if name.startswith("ocl")] + [r["mb1_1"]]
+
+    def home_x(net, names):
+        home = min((r[name] for name in names), key=lambda row: narrowest(row, net))
+        xs = users(home, net)
+        return sum(xs) / len(xs)
+
     link("iref", 0.0, ["bias_n"], [(None, 0.3)])
     for net in ("ocl_en", "imon"):
         names = [name for name in order if users(r[name], net)]
-        xs = users(r[names[0]], net)
-        link(net, sum(xs) / len(xs), names, [(None, 0.3)])
+        link(net, home_x(net, names), names, [(None, 0.3)])
     for net, ys in buses.items():
         names = [name for name in order if users(r[name], net)]
-        xs = users(r[names[0]], net)
-        link(net, sum(xs) / len(xs), names, [(None, yy) for yy in ys])
+        link(net, home_x(net, names), names, [(None, yy) for yy in ys])
     done |= {"ocl_en", "imon"} | set(buses)
     nets = []
-    homes = [r["bias_p"], r["bias_n"]] + [r[name] for name in order if name.startswith("ocl")] + [r["mb1_1"]]
     for row in homes:
         for net, x, _, kind in row.pins:
             if net not in nets:
@@ -463,9 +506,7 @@ def wire(canvas, d, rows, resistor_ends, core, top, buses):
         names = [name for name in order if users(r[name], net)]
         if net in done or net in port_nets or len(names) < 2:
             continue
-        home = next(row for row in homes if users(row, net))
-        xs = users(home, net)
-        link(net, sum(xs) / len(xs), names)
+        link(net, home_x(net, [name for name in names if r[name] in homes]), names)
 
     reach = {}
     for net, x, targets, _ in links:

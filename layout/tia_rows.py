@@ -148,6 +148,26 @@ def pack(requests, slots_from, pitch):
 
 
 # MOS ROWS
+def slot_lengths(devices):
+    """Gate length of every slot; dummies come in pairs and each takes the length of the array it frames."""
+    lengths, opening = [], True
+    for index, item in enumerate(devices):
+        if item == "gap":
+            lengths.append(None)
+        elif item is None:
+            side = devices[index + 1:] if opening else reversed(devices[:index])
+            lengths.append(next(microns(d.l) for d in side if isinstance(d, Device)))
+            opening = not opening
+        else:
+            lengths.append(microns(item.l))
+    return lengths
+
+
+def row_width(devices, gap=DEVICE_GAP):
+    widths = [1.0 if length is None else length + 0.68 for length in slot_lengths(devices)]
+    return sum(widths) + gap * (len(widths) - 1)
+
+
 class MosRow:
     """Single-finger devices side by side, with Metal2 tracks across the bodies and above the gates."""
 
@@ -157,45 +177,38 @@ class MosRow:
         self.kind = "p" if "pmos" in next(d for d in devices if d is not None and d != "gap").model else "n"
         self.power = power
         self.slots = []
-        widths = []
-        for item in devices:
-            if item is None or isinstance(item, str):
-                widths.append(1.0 if item == "gap" else None)
-                continue
-            widths.append(microns(item.l) + 0.68)
-        array = devices[devices.index(None) + 1:] if None in devices else devices
-        dummy_l = next(microns(d.l) for d in array if isinstance(d, Device))
+        lengths = slot_lengths(devices)
+        widths = [1.0 if length is None else length + 0.68 for length in lengths]
         self.dummy_w = min(microns(d.w) for d in devices if isinstance(d, Device))
         # A body too narrow for two tracks leaves no room for a rail track across the row, so the
         # rail's strips drop to the tap on Metal1 instead.
         self.narrow = self.dummy_w < 0.4 + TRACK_PITCH + 0.5
-        widths = [w if w is not None else dummy_l + 0.68 for w in widths]
         total = sum(widths) + gap * (len(widths) - 1)
         x = x_center - total / 2
         self.x0, self.x1 = x, x + total
-        for item, width in zip(devices, widths):
+        for item, width, length in zip(devices, widths, lengths):
             if item != "gap":
-                self.slots.append((item, x))
+                self.slots.append((item, x, length))
             x += width + gap
-        self.draw_devices(dummy_l)
+        self.draw_devices()
         self.draw_tap()
         gate_nets = {net for net, _, _, kind in self.pins if kind == "gate"}
         self.gate_base = self.y + self.top_of_bodies + 1.0
         self.top_y = self.gate_base + TRACK_PITCH * max(len(gate_nets) - 1, 0) + 0.15
 
-    def device_params(self, device, dummy_l):
+    def device_params(self, device, length):
         model = "sg13_lv_pmos" if self.kind == "p" else "sg13_lv_nmos"
         if device is None:
-            return model, f"{self.dummy_w:g}u", f"{dummy_l:g}u"
+            return model, f"{self.dummy_w:g}u", f"{length:g}u"
         return device.model, device.w, device.l
 
-    def draw_devices(self, dummy_l):
+    def draw_devices(self):
         canvas = self.canvas
         rail = self.power[0]
         self.pins = []  # (net, x, y_top_of_body, kind) for every strip and gate
         self.top_of_bodies = 0
-        for device, x in self.slots:
-            model, w, l = self.device_params(device, dummy_l)
+        for device, x, length in self.slots:
+            model, w, l = self.device_params(device, length)
             cell = canvas.pcell("pmos" if "pmos" in model else "nmos", model=model, w=w, l=l, ng=1)
             canvas.place(cell, x, self.y)
             width, length = microns(w), microns(l)
@@ -312,7 +325,7 @@ class MosRow:
 
 
 def device_x(row, name):
-    for device, x in row.slots:
+    for device, x, _ in row.slots:
         if isinstance(device, Device) and device.name == name:
             return x
     raise KeyError(name)
