@@ -109,7 +109,7 @@ def bias_resistors(canvas, devices, cell_devices, y, width_limit, below=()):
 
 # FEEDBACK COLUMN
 def feedback(canvas, devices, half, x_inner, y, side):
-    """RF strings and CF of one half, from x_inner outwards; returns Metal3 ends of the input and feedback nets."""
+    """RF strings with CF above them, from x_inner outwards; returns Metal3 ends of the input and feedback nets."""
     pieces = group(devices, f"xrf{half}")
     count = len(pieces) // 2
     strings = [list(reversed(pieces[:count])), list(reversed(pieces[count:]))]
@@ -123,8 +123,8 @@ def feedback(canvas, devices, half, x_inner, y, side):
 
     rf_u0 = 1.0
     rf_u1 = rf_u0 + 2 * width + 0.3
-    cap_u0 = rf_u1 + 2.2
-    span = cap_u0 + cap_w + 1.2
+    cap_u0 = rf_u0
+    span = max(cap_u0 + cap_w, rf_u1) + 1.2
     x_rf = min(at(rf_u0), at(rf_u1))
     tops = []
     for column, string in enumerate(strings):
@@ -145,15 +145,18 @@ def feedback(canvas, devices, half, x_inner, y, side):
     canvas.box("Metal1", x_rf + 0.02, y - 0.43, x_rf + 2 * width + 0.28, y - 0.13, inp)
     canvas.box("Metal1", x_rf + 0.02, top + 0.13, x_rf + 2 * width + 0.28, top + 0.43, fb)
     rf_x = x_rf + width + 0.15
-    low_y, high_y = y - 2.2, top + 2.2
+    low_y, joint_y = y - 2.2, top + 2.2
     canvas.box("Metal1", rf_x - 0.15, low_y - 0.2, rf_x + 0.15, y - 0.13, inp)
-    canvas.box("Metal1", rf_x - 0.15, top + 0.13, rf_x + 0.15, high_y + 0.2, fb)
+    canvas.box("Metal1", rf_x - 0.15, top + 0.13, rf_x + 0.15, joint_y + 0.2, fb)
     stack(canvas, inp, rf_x, low_y, "Metal1", "Metal3")
-    stack(canvas, fb, rf_x, high_y, "Metal1", "Metal3")
+    stack(canvas, fb, rf_x, joint_y, "Metal1", "Metal3")
 
-    # capacitor, top plate on its first pin
+    # capacitor above the strings, top plate on its first pin
+    # The bottom plate's Metal5 stub runs down over the strings to the input's end, which keeps the
+    # column as narrow as the capacitor.
     x_cap = min(at(cap_u0), at(cap_u0 + cap_w))
-    cap_y = y + (top - y - cap_l) / 2
+    cap_y = joint_y + 1.5
+    high_y = cap_y + cap_l + 2.2
     canvas.place(canvas.pcell("cmim", w=cap.w, l=cap.l), x_cap, cap_y)
     centre = x_cap + cap_w / 2
     canvas.box("Metal5", centre - 1.0, low_y - 0.5, centre + 1.0, cap_y)
@@ -163,8 +166,9 @@ def feedback(canvas, devices, half, x_inner, y, side):
     canvas.place(canvas.pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                               vt1_columns=2, vt1_rows=2), centre, plate_y)
     hwire(canvas, "Metal3", inp, at(0.0), centre, low_y)
-    hwire(canvas, "Metal3", fb, rf_x, at(span), high_y)
-    return {"input": (at(0.0), low_y), "feedback": (at(span), high_y), "outer": span}
+    hwire(canvas, "Metal3", fb, rf_x, at(span), joint_y)
+    hwire(canvas, "Metal3", fb, centre, at(span), high_y)
+    return {"input": (at(0.0), low_y), "feedback": (at(span), joint_y), "outer": span}
 
 
 # SENSE STRINGS
