@@ -353,15 +353,15 @@ def build(cells, out):
 
     # LOOP DEVICES NOT PLACED BY NAME
     # A loop device that no pick or group above names still gets drawn, so that the layout never
-    # silently loses it: a MOS goes to the loop row of its kind that stays narrowest, a resistor
-    # to the bias resistor lines.
+    # silently loses it. MOS devices get a loop row of their kind of their own, since the narrow
+    # devices of the other loop rows leave their tracks no room; resistors join the bias lines.
     sense = [group(d, "xrbleeda"), group(d, "xrsa"), group(d, "xrsb"), group(d, "xrbleedb")]
     resistors = bias + [d["xrdega"], d["xrdegb"]]
     placed = {dev.name for entry in plan.values() if entry for array in entry[0] for dev in array
               if isinstance(dev, Device)}
     placed |= {dev.name for string in sense for dev in string}
     placed |= {dev.name for dev in resistors + group(d, "xcia") + group(d, "xcib")}
-    extras = {}
+    extras = {"ocl_extra_n": [], "ocl_extra_p": []}
     for dev in loop:
         if dev.name in placed:
             continue
@@ -370,12 +370,15 @@ def build(cells, out):
         elif dev.model == "cap_cmim":
             raise ValueError(f"{dev.name}: only the integrator units xcia and xcib have a place in the MIM array")
         else:
-            power = n_power if "nmos" in dev.model else p_power
-            homes = [name for name in plan if name.startswith(("ocl", "bias")) and plan[name][1] == power]
-            home = min(homes, key=lambda name: row_width(row_devices(name) + extras.get(name, []) + [dev]))
-            extras.setdefault(home, []).append(dev)
-    for name, devices in extras.items():
-        plan[name][0].append(devices)
+            extras["ocl_extra_n" if "nmos" in dev.model else "ocl_extra_p"].append(dev)
+    names = list(plan)
+    after = names.index("ocl_p3") + 1
+    for name, power in (("ocl_extra_n", n_power), ("ocl_extra_p", p_power)):
+        if extras[name]:
+            names.insert(after, name)
+            after += 1
+            plan[name] = ([extras[name]], power)
+    plan = {name: plan[name] for name in names}
     widest = max(row_width(row_devices(name)) for name in plan if plan[name])
 
     # SENSE STRINGS AND BIAS RESISTORS

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -28,3 +29,38 @@ def test_two_layout_builds_at_once(tmp_path):
             assert gds.stat().st_size > 100_000
 
     assert list(shared_tmp.iterdir()) == []
+
+
+COUNT_INSTANCES = """
+import sys
+import pya
+layout = pya.Layout()
+layout.read(sys.argv[1])
+names = [layout.cell(inst.cell_index).basic_name() for inst in layout.top_cell().each_inst()]
+print(sum(name in ("nmos", "pmos") for name in names), names.count("rppd"))
+"""
+
+
+def build_and_count(cells, gds, tmp):
+    env = dict(os.environ, TMPDIR=str(tmp))
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    subprocess.run([python, "layout/tia_layout.py", "--cells", str(cells), "--out", str(gds)], cwd=ROOT, env=env,
+                   check=True, capture_output=True, timeout=BUILD_TIMEOUT_S)
+    count = subprocess.run([python, "-c", COUNT_INSTANCES, str(gds)], env=env, check=True, capture_output=True,
+                           text=True, timeout=BUILD_TIMEOUT_S)
+    return tuple(int(word) for word in count.stdout.split())
+
+
+def test_loop_devices_without_a_place_by_name_are_still_drawn(tmp_path):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    reference = build_and_count(cells, tmp_path / "reference.gds", tmp_path)
+
+    ocl = cells / "tia_ocl.spice"
+    extra = ("xmspare_n spare ocl_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1\n"
+             "xmspare_p spare ocl_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
+             "xrspare spare vss vss rppd w=2u l=10u\n")
+    ocl.write_text(ocl.read_text().replace(".ends tia_ocl", extra + ".ends tia_ocl"))
+    # each spare MOS comes with the two dummies of its own row
+    transistors, resistors = build_and_count(cells, tmp_path / "extra.gds", tmp_path)
+    assert (transistors, resistors) == (reference[0] + 6, reference[1] + 1)
