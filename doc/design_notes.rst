@@ -513,8 +513,8 @@ Layout
     offset-cancellation loop the cell was 143 by 284 µm (40,713 µm², signoff
     run signoff/tia_layout.toml at commit dfeee7c, before the x1 replicas),
     since every group is its own full-width row.
-  - Each half's RF strings stand on its own outer side next to its CF, so
-    the RF pair is not interleaved. The R1 strings are interleaved and R2a
+  - Each half's RF strings stand on its own outer side with its CF above
+    them, so the RF pair is not interleaved. The R1 strings are interleaved and R2a
     and R2b sit at the ends of the load row.
   - vdd and vss run as vertical straps on Metal3 and Metal4 beside the core,
     and the decoupling capacitors sit at the ends of the rows whose gates
@@ -559,6 +559,40 @@ Loop layout failures
   - A string's end and a bias resistor's end met on Metal3 (vss against
     sa). Each string now shifts until its ends clear every end below, as
     the bias resistor lines already did.
+  - With the x1-replica input level and the four larger x1-level replicas
+    the bias holds eight more resistor ends, and the script's own spacing
+    check stopped on three Metal3 clashes (x1_level against vss,
+    converter_sb against vss, x1_replica against ga). Every end's vertical
+    rises through all the lines above it, and a line could only shift as a
+    whole within ±4.9 µm. When no shift cleared, the last one was kept
+    without a word. Each unit of a line now slides on its own until both
+    its ends clear the verticals from below, the line start that keeps it
+    narrowest is taken, and a line or string that finds no place stops the
+    build.
+  - Narrow loop devices (1 µm) keep their nets on the lowest track, and the
+    nets ia, ib and dq found none once a vertical stood over a wider row.
+    Each bias and loop vertical now stands over the narrowest devices that
+    carry its net on a source or drain.
+
+Layout area
+  With the new bias and the offset loop the cell is 140.2 by 277.2 µm
+  (38,858 µm², signoff run signoff/tia_layout.toml at commit a28245b,
+  which also passed DRC, LVS and the planted CFa via fault). The spacing
+  repair alone gave 44,974 µm² (same configuration at commit 9086705). The area came down in
+  three steps:
+
+  - The bias resistor lines are as wide as the widest row (five lines in
+    place of six).
+  - The converter and monitor-copy array shares the bias nMOS row, framed
+    by its own dummies. Each dummy takes the gate length of the array it
+    frames.
+  - CF sits above its RF strings, and its bottom plate reaches the input on
+    a Metal5 stub over the strings. The feedback column is then as narrow
+    as the capacitor, 6.5 µm less on each side.
+
+  A loop device that no row names is still drawn. MOS devices get a loop
+  row of their kind of their own, and resistors join the bias lines. A MIM
+  other than the integrator units stops the build.
 
 Planted CF fault
   With CF left out of both halves (the fault patch on a copy of commit
