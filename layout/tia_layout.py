@@ -4,11 +4,15 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tia_cells import common_centroid, framed, group, interdigitate, microns, read_cells  # noqa: E402
-from tia_rows import (STRING_GAP, TRACK_PITCH, Canvas, MosRow, ResistorRow, device_x, hwire,  # noqa: E402
-                      snap, stack, vertical, vwire)
+from tia_cells import Device, common_centroid, framed, group, interdigitate, microns, read_cells  # noqa: E402
+from tia_rows import (STRING_GAP, TRACK_PITCH, Canvas, MosRow, ResistorRow, hwire, row_width, snap,  # noqa: E402
+                      stack, vertical, vwire)
 
 ROW_GAP = 0.6
+END_CLEARANCE = 1.0   # resistor ends' Metal3 verticals, centre to centre
+SLIDES = [0.05 * step for step in range(120)]
+LINE_STARTS = [0.35 * step * sign for step in range(11) for sign in (1, -1)]
+STRING_SHIFTS = sorted((0.05 * step * sign for step in range(120) for sign in (1, -1)), key=abs)
 
 
 # BIAS RESISTORS
@@ -31,11 +35,37 @@ def resistor_units(devices, cell_devices):
     return sorted(units, key=lambda unit: -sum(microns(piece.l) for piece in unit))
 
 
+def clears(xs, blocked):
+    return all(abs(a - b) >= END_CLEARANCE for a in xs for b in blocked)
+
+
+def slide(ends_at, blocked, shifts):
+    """First shift in shifts at which every end clears the verticals that rise past it from below."""
+    return next((shift for shift in shifts if clears(ends_at(shift), blocked)), None)
+
+
+def pack_line(units, start, blocked):
+    """Units left to right from start, each sliding right until its ends clear; returns the lefts and the end."""
+    lefts, x = [], start
+    for unit in units:
+        length = unit_length(unit)
+        shift = slide(lambda s: [x + s - 0.28, x + s + length + 0.28], blocked, SLIDES)
+        if shift is None:
+            return None
+        lefts.append(x + shift)
+        x += shift + length + 2.0
+    return lefts, x - 2.0
+
+
+def unit_length(unit):
+    return sum(microns(piece.l) for piece in unit) + 1.1 * (len(unit) - 1)
+
+
 def bias_resistors(canvas, devices, cell_devices, y, width_limit, below=()):
     """Long rppd pieces laid on their side in lines; returns each end as (net, x, y) on Metal3."""
     lines = []
     for unit in resistor_units(devices, cell_devices):
-        length = sum(microns(piece.l) for piece in unit) + 1.1 * (len(unit) - 1)
+        length = unit_length(unit)
         for line in lines:
             if line["length"] + 2.0 + length <= width_limit:
                 line["units"].append(unit)
@@ -46,34 +76,31 @@ def bias_resistors(canvas, devices, cell_devices, y, width_limit, below=()):
     ends, placed = [], list(below)
     line_y, extent = y, 0.0
     for line in lines:
-        # shift a line until none of its ends sits over the Metal3 of an end below
-        for offset in [0.0] + [step * sign for step in (0.7, 1.4, 2.1, 2.8, 3.5, 4.2, 4.9) for sign in (1, -1)]:
-            xs = []
-            x = -line["length"] / 2 + offset
-            for unit in line["units"]:
-                for index, piece in enumerate(unit):
-                    xs += [x - 0.28, x + microns(piece.l) + 0.28]
-                    x += microns(piece.l) + (1.1 if index < len(unit) - 1 else 2.0)
-            if all(abs(a - b) >= 1.0 for a in xs for b in placed):
-                break
-        x = -line["length"] / 2 + offset
+        # Every end's vertical rises through the lines above it, so each unit slides along its line
+        # until its ends clear all verticals from below; the start that keeps the line narrowest wins.
+        options = [pack_line(line["units"], -line["length"] / 2 + offset, placed) for offset in LINE_STARTS]
+        options = [option for option in options if option is not None]
+        if not options:
+            raise RuntimeError(f"{line['units'][0][0].name} finds no place for its ends between the verticals below")
+        lefts, right = min(options, key=lambda option: max(-option[0][0], option[1]))
         width = max(microns(piece.w) for unit in line["units"] for piece in unit)
-        for unit in line["units"]:
+        for unit, x in zip(line["units"], lefts):
             for index, piece in enumerate(unit):
                 length = microns(piece.l)
                 canvas.place(canvas.pcell("rppd", w=piece.w, l=piece.l, b="0"), x + length, line_y, rotation=90)
                 centre_y = line_y + microns(piece.w) / 2
-                left, right = piece.nets[0], piece.nets[1]
+                left, right_net = piece.nets[0], piece.nets[1]
                 if index == 0:
                     ends.append((left, x - 0.28, centre_y))
                     placed.append(x - 0.28)
                 if index == len(unit) - 1:
-                    ends.append((right, x + length + 0.28, centre_y))
+                    ends.append((right_net, x + length + 0.28, centre_y))
                     placed.append(x + length + 0.28)
                 else:
-                    canvas.box("Metal1", x + length + 0.13, centre_y - 0.6, x + length + 1.1 - 0.13, centre_y + 0.6, right)
-                x += length + (1.1 if index < len(unit) - 1 else 2.0)
-        extent = max(extent, line["length"] / 2 + abs(offset) + 0.7)
+                    canvas.box("Metal1", x + length + 0.13, centre_y - 0.6, x + length + 1.1 - 0.13, centre_y + 0.6,
+                               right_net)
+                x += length + 1.1
+        extent = max(extent, -lefts[0] + 0.7, right + 0.7)
         line_y += width + STRING_GAP
     for net, x, yy in ends:
         stack(canvas, net, x, yy, "Metal1", "Metal3")
@@ -82,7 +109,7 @@ def bias_resistors(canvas, devices, cell_devices, y, width_limit, below=()):
 
 # FEEDBACK COLUMN
 def feedback(canvas, devices, half, x_inner, y, side):
-    """RF strings and CF of one half, from x_inner outwards; returns Metal3 ends of the input and feedback nets."""
+    """RF strings with CF above them, from x_inner outwards; returns Metal3 ends of the input and feedback nets."""
     pieces = group(devices, f"xrf{half}")
     count = len(pieces) // 2
     strings = [list(reversed(pieces[:count])), list(reversed(pieces[count:]))]
@@ -96,8 +123,8 @@ def feedback(canvas, devices, half, x_inner, y, side):
 
     rf_u0 = 1.0
     rf_u1 = rf_u0 + 2 * width + 0.3
-    cap_u0 = rf_u1 + 2.2
-    span = cap_u0 + cap_w + 1.2
+    cap_u0 = rf_u0
+    span = max(cap_u0 + cap_w, rf_u1) + 1.2
     x_rf = min(at(rf_u0), at(rf_u1))
     tops = []
     for column, string in enumerate(strings):
@@ -118,15 +145,18 @@ def feedback(canvas, devices, half, x_inner, y, side):
     canvas.box("Metal1", x_rf + 0.02, y - 0.43, x_rf + 2 * width + 0.28, y - 0.13, inp)
     canvas.box("Metal1", x_rf + 0.02, top + 0.13, x_rf + 2 * width + 0.28, top + 0.43, fb)
     rf_x = x_rf + width + 0.15
-    low_y, high_y = y - 2.2, top + 2.2
+    low_y, joint_y = y - 2.2, top + 2.2
     canvas.box("Metal1", rf_x - 0.15, low_y - 0.2, rf_x + 0.15, y - 0.13, inp)
-    canvas.box("Metal1", rf_x - 0.15, top + 0.13, rf_x + 0.15, high_y + 0.2, fb)
+    canvas.box("Metal1", rf_x - 0.15, top + 0.13, rf_x + 0.15, joint_y + 0.2, fb)
     stack(canvas, inp, rf_x, low_y, "Metal1", "Metal3")
-    stack(canvas, fb, rf_x, high_y, "Metal1", "Metal3")
+    stack(canvas, fb, rf_x, joint_y, "Metal1", "Metal3")
 
-    # capacitor, top plate on its first pin
+    # capacitor above the strings, top plate on its first pin
+    # The bottom plate's Metal5 stub runs down over the strings to the input's end, which keeps the
+    # column as narrow as the capacitor.
     x_cap = min(at(cap_u0), at(cap_u0 + cap_w))
-    cap_y = y + (top - y - cap_l) / 2
+    cap_y = joint_y + 1.5
+    high_y = cap_y + cap_l + 2.2
     canvas.place(canvas.pcell("cmim", w=cap.w, l=cap.l), x_cap, cap_y)
     centre = x_cap + cap_w / 2
     canvas.box("Metal5", centre - 1.0, low_y - 0.5, centre + 1.0, cap_y)
@@ -136,8 +166,9 @@ def feedback(canvas, devices, half, x_inner, y, side):
     canvas.place(canvas.pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                               vt1_columns=2, vt1_rows=2), centre, plate_y)
     hwire(canvas, "Metal3", inp, at(0.0), centre, low_y)
-    hwire(canvas, "Metal3", fb, rf_x, at(span), high_y)
-    return {"input": (at(0.0), low_y), "feedback": (at(span), high_y), "outer": span}
+    hwire(canvas, "Metal3", fb, rf_x, at(span), joint_y)
+    hwire(canvas, "Metal3", fb, centre, at(span), high_y)
+    return {"input": (at(0.0), low_y), "feedback": (at(span), joint_y), "outer": span}
 
 
 # SENSE STRINGS
@@ -163,10 +194,9 @@ def sense_strings(canvas, strings, y, width_limit):
             last = lefts[-1] + length + 0.28 if (len(lines) - 1) % 2 == 0 else lefts[-1] - 0.28
             return first, last
 
-        # shift the string until its ends clear the Metal3 of every end below
-        for shift in [0.0] + [step * sign for step in (1.4, 2.8, 4.2, 5.6) for sign in (1, -1)]:
-            if all(abs(a - b) >= 1.0 for a in end_xs(shift) for b in placed):
-                break
+        shift = slide(end_xs, placed, STRING_SHIFTS)
+        if shift is None:
+            raise RuntimeError(f"{string[0].name} finds no place for its ends between the verticals below")
         placed += end_xs(shift)
         previous = None
         for index, pieces in enumerate(lines):
@@ -250,9 +280,8 @@ def build(cells, out):
     d, _ = read_cells(cells, "tia")
     canvas = Canvas("tia")
     n_power, p_power = ("vss", "vdd"), ("vdd", "vss")
-    rows = {}
-    bias = cell_devices(cells, "tia_bias")
-    bias = [d[dev.name] for dev in bias]
+    bias = [d[dev.name] for dev in cell_devices(cells, "tia_bias")]
+    loop = [d[dev.name] for dev in cell_devices(cells, "tia_ocl")]
 
     # DECOUPLING, BESIDE THE GATES IT HOLDS
     main_gates = {"nsink": "mb1_1", "vggl": "m1", "psrc": "m1p_1", "vcas": "m2", "pbleed": "mp2", "nfol": "mb3"}
@@ -264,39 +293,26 @@ def build(cells, out):
     pocl = group(d, "xmpocl_diode")
     moved |= {dev.name for dev in pocl}
 
-    def next_row(name, devices, power):
-        nonlocal y
-        devices = framed(devices, decaps.get(name, []))
-        rows[name] = MosRow(canvas, name, devices, 0.0, y, power, mirrored=not name.startswith(("bias", "ocl")))
-        y = rows[name].top_y + ROW_GAP + 2.3
-
-    # SENSE STRINGS AND BIAS RESISTORS
-    strings = [group(d, "xrbleeda"), group(d, "xrsa"), group(d, "xrsb"), group(d, "xrbleedb")]
-    sense_ends, y, sense_extent = sense_strings(canvas, strings, 1.0, 80.0)
-    degeneration = [d["xrdega"], d["xrdegb"]]
-    resistor_ends, y, extent = bias_resistors(canvas, d, bias + degeneration, y, 72.0,
-                                              below=[x for _, x, _ in sense_ends])
-    resistor_ends += sense_ends
-    extent = max(extent, sense_extent)
-
-    # BIAS
-    y += 2.3
-    rest = [dev for dev in bias if dev.model != "rppd" and dev.name not in moved]
-    next_row("bias_n", [dev for dev in rest if "nmos" in dev.model], n_power)
-    next_row("bias_p", [dev for dev in rest if "pmos" in dev.model], p_power)
-
-    # OFFSET LOOP
     def pick(*names):
         return [d[name] for name in names]
 
-    next_row("ocl_n1", pick("xmenable_invn", "xmgate_switch_a", "xmgate_a", "xmpull_a", "xmselect_diode", "xmpull_b",
-                            "xmgate_b", "xmgate_switch_b", "xmq_replica", "xmq_switch"), n_power)
+    # ROW PLAN, BOTTOM UP
+    # Each row holds one or more arrays, each framed by its own dummies. The converter and monitor-copy
+    # array shares the bias nMOS row, since on a row of its own it filled a quarter of the width.
+    plan = {}
+    rest = [dev for dev in bias if dev.model != "rppd" and dev.name not in moved]
     converters = interdigitate(group(d, "xmconvert_a"), group(d, "xmconvert_b"))
-    next_row("ocl_n2", pick("xmcopy_switch_a1", "xmcopy_a1", "xmcopy_switch_a2", "xmcopy_a2", "xmenable_shortn")
-             + converters + pick("xmcopy_b2", "xmcopy_switch_b2", "xmcopy_b1", "xmcopy_switch_b1"), n_power)
-    next_row("ocl_p1", pick("xmenable_shortp", "xmsense_capa", "xmia", "xmtail", "xmib", "xmsense_capb"), p_power)
-    next_row("ocl_p2", pick("xmenable_invp") + pocl[:2]
-             + pick("xmselect_a", "xmselect_q", "xmselect_tail", "xmselect_b"), p_power)
+    plan["bias_n"] = ([[dev for dev in rest if "nmos" in dev.model],
+                       pick("xmcopy_switch_a1", "xmcopy_a1", "xmcopy_switch_a2", "xmcopy_a2", "xmenable_shortn")
+                       + converters + pick("xmcopy_b2", "xmcopy_switch_b2", "xmcopy_b1", "xmcopy_switch_b1")], n_power)
+    plan["bias_p"] = ([[dev for dev in rest if "pmos" in dev.model]], p_power)
+
+    # offset loop
+    plan["ocl_n1"] = ([pick("xmenable_invn", "xmgate_switch_a", "xmgate_a", "xmpull_a", "xmselect_diode", "xmpull_b",
+                            "xmgate_b", "xmgate_switch_b", "xmq_replica", "xmq_switch")], n_power)
+    plan["ocl_p1"] = ([pick("xmenable_shortp", "xmsense_capa", "xmia", "xmtail", "xmib", "xmsense_capb")], p_power)
+    plan["ocl_p2"] = ([pick("xmenable_invp") + pocl[:2] + pick("xmselect_a", "xmselect_q", "xmselect_tail",
+                                                                "xmselect_b")], p_power)
     mirrors = []
     for half in ("a", "b"):
         other = "b" if half == "a" else "a"
@@ -304,39 +320,89 @@ def build(cells, out):
                 + group(d, f"xmcopy_diode_{half}") + group(d, f"xmcopy_mirror_{other}")
                 + group(d, f"xmexcess_diode_{half}") + group(d, f"xmexcess_out_{half}"))
         mirrors.append(side if half == "a" else list(reversed(side)))
-    next_row("ocl_p3", mirrors[0] + pocl[2:] + pick("xmq_feed") + mirrors[1], p_power)
+    plan["ocl_p3"] = ([mirrors[0] + pocl[2:] + pick("xmq_feed") + mirrors[1]], p_power)
 
-    # INPUT STAGE, TRIM SINKS BESIDE MB1
+    # input stage, trim sinks beside MB1
     first, second = common_centroid(group(d, "xmb1a"), group(d, "xmb1b"))
     trims = common_centroid(group(d, "xmtrima"), group(d, "xmtrimb"))
     switches = common_centroid(group(d, "xmswitcha"), group(d, "xmswitchb"))
     for name, sinks, trim, switch in (("mb1_1", first, trims[0], switches[0]), ("mb1_2", second, trims[1], switches[1])):
         half = len(trim) // 2
-        next_row(name, switch[:half] + trim[:half] + [None] + sinks + [None] + trim[half:] + switch[half:], n_power)
-    next_row("m1", interdigitate(group(d, "xm1a"), group(d, "xm1b")), n_power)
+        plan[name] = ([switch[:half] + trim[:half] + [None] + sinks + [None] + trim[half:] + switch[half:]], n_power)
+    plan["m1"] = ([interdigitate(group(d, "xm1a"), group(d, "xm1b"))], n_power)
     first, second = common_centroid(group(d, "xm1pa"), group(d, "xm1pb"))
-    next_row("m1p_1", first, p_power)
-    next_row("m1p_2", second, p_power)
+    plan["m1p_1"] = ([first], p_power)
+    plan["m1p_2"] = ([second], p_power)
+    plan["loads"] = None
 
-    # LOADS
-    r1a, r1b = group(d, "xr1a"), group(d, "xr1b")
-    half = len(r1a) // 2
-    strings = [[d["xr2a"]], r1a[:half], r1b[:half], r1a[half:], r1b[half:], [d["xr2b"]]]
-    below = [d["xr2a"].nets[1], r1a[-1].nets[1], "vdd", r1b[-1].nets[1], d["xr2b"].nets[1]]
-    y += 1.0 + TRACK_PITCH * len(below) - 2.3
-    rows["loads"] = ResistorRow(canvas, "loads", strings, 0.0, y, below, ["vdd"])
-    y = rows["loads"].top_y + ROW_GAP + 2.3
-
-    # GAIN STAGE
+    # gain stage and follower
     m2 = interdigitate(group(d, "xm2a"), group(d, "xm2b"))
     m2c = interdigitate(group(d, "xm2ca"), group(d, "xm2cb"))
     half = len(m2c) // 2
-    next_row("m2", m2c[:half] + m2 + m2c[half:], n_power)
-    next_row("mp2", interdigitate(group(d, "xmp2a"), group(d, "xmp2b")), p_power)
+    plan["m2"] = ([m2c[:half] + m2 + m2c[half:]], n_power)
+    plan["mp2"] = ([interdigitate(group(d, "xmp2a"), group(d, "xmp2b"))], p_power)
+    plan["m3"] = ([interdigitate(group(d, "xm3a"), group(d, "xm3b"))], n_power)
+    plan["mb3"] = ([interdigitate(group(d, "xmb3a"), group(d, "xmb3b"))], n_power)
 
-    # FOLLOWER
-    next_row("m3", interdigitate(group(d, "xm3a"), group(d, "xm3b")), n_power)
-    next_row("mb3", interdigitate(group(d, "xmb3a"), group(d, "xmb3b")), n_power)
+    def row_devices(name):
+        arrays, _ = plan[name]
+        devices = framed(arrays[0], decaps.get(name, []))
+        for array in arrays[1:]:
+            devices += framed(array)
+        return devices
+
+    # LOOP DEVICES NOT PLACED BY NAME
+    # A loop device that no pick or group above names still gets drawn, so that the layout never
+    # silently loses it. MOS devices get a loop row of their kind of their own, since the narrow
+    # devices of the other loop rows leave their tracks no room; resistors join the bias lines.
+    sense = [group(d, "xrbleeda"), group(d, "xrsa"), group(d, "xrsb"), group(d, "xrbleedb")]
+    resistors = bias + [d["xrdega"], d["xrdegb"]]
+    placed = {dev.name for entry in plan.values() if entry for array in entry[0] for dev in array
+              if isinstance(dev, Device)}
+    placed |= {dev.name for string in sense for dev in string}
+    placed |= {dev.name for dev in resistors + group(d, "xcia") + group(d, "xcib")}
+    extras = {"ocl_extra_n": [], "ocl_extra_p": []}
+    for dev in loop:
+        if dev.name in placed:
+            continue
+        if dev.model == "rppd":
+            resistors.append(dev)
+        elif dev.model == "cap_cmim":
+            raise ValueError(f"{dev.name}: only the integrator units xcia and xcib have a place in the MIM array")
+        else:
+            extras["ocl_extra_n" if "nmos" in dev.model else "ocl_extra_p"].append(dev)
+    names = list(plan)
+    after = names.index("ocl_p3") + 1
+    for name, power in (("ocl_extra_n", n_power), ("ocl_extra_p", p_power)):
+        if extras[name]:
+            names.insert(after, name)
+            after += 1
+            plan[name] = ([extras[name]], power)
+    plan = {name: plan[name] for name in names}
+    widest = max(row_width(row_devices(name)) for name in plan if plan[name])
+
+    # SENSE STRINGS AND BIAS RESISTORS
+    sense_ends, y, sense_extent = sense_strings(canvas, sense, 1.0, 80.0)
+    resistor_ends, y, extent = bias_resistors(canvas, d, resistors, y, widest - 4.0,
+                                              below=[x for _, x, _ in sense_ends])
+    resistor_ends += sense_ends
+    extent = max(extent, sense_extent)
+
+    # ROWS
+    y += 2.3
+    rows = {}
+    for name, entry in plan.items():
+        if entry is None:
+            r1a, r1b = group(d, "xr1a"), group(d, "xr1b")
+            half = len(r1a) // 2
+            strings = [[d["xr2a"]], r1a[:half], r1b[:half], r1a[half:], r1b[half:], [d["xr2b"]]]
+            below = [d["xr2a"].nets[1], r1a[-1].nets[1], "vdd", r1b[-1].nets[1], d["xr2b"].nets[1]]
+            y += 1.0 + TRACK_PITCH * len(below) - 2.3
+            rows[name] = ResistorRow(canvas, name, strings, 0.0, y, below, ["vdd"])
+        else:
+            rows[name] = MosRow(canvas, name, row_devices(name), 0.0, y, entry[1],
+                                mirrored=not name.startswith(("bias", "ocl")))
+        y = rows[name].top_y + ROW_GAP + 2.3
     top = rows["mb3"].top_y + 1.0
 
     core = max([abs(row.x0) for row in rows.values()] + [abs(row.x1) for row in rows.values()] + [extent]) + 1.0
@@ -379,6 +445,10 @@ def users(row, net):
     return [row.x0, row.x1] if net in row.sd or net in row.above else []
 
 
+def narrowest(row, net):
+    return min((width for pin_net, _, width, kind in row.pins if pin_net == net and kind == "sd"), default=1e9)
+
+
 def wire(canvas, d, rows, resistor_ends, core, top, buses):
     r = rows
     order = list(r)
@@ -417,18 +487,24 @@ def wire(canvas, d, rows, resistor_ends, core, top, buses):
     done = {net for net, _, _, _ in links}
 
     # BIAS AND OFFSET-LOOP NETS
+    # A vertical stands over the narrowest devices that carry its net on a source or drain, since their
+    # tracks can't reach far along the row before they must leave the lowest slot.
+    homes = [r["bias_p"], r["bias_n"]] + [r[name] for name in order if name.startswith("ocl")] + [r["mb1_1"]]
+
+    def home_x(net, names):
+        home = min((r[name] for name in names), key=lambda row: narrowest(row, net))
+        xs = users(home, net)
+        return sum(xs) / len(xs)
+
     link("iref", 0.0, ["bias_n"], [(None, 0.3)])
     for net in ("ocl_en", "imon"):
         names = [name for name in order if users(r[name], net)]
-        xs = users(r[names[0]], net)
-        link(net, sum(xs) / len(xs), names, [(None, 0.3)])
+        link(net, home_x(net, names), names, [(None, 0.3)])
     for net, ys in buses.items():
         names = [name for name in order if users(r[name], net)]
-        xs = users(r[names[0]], net)
-        link(net, sum(xs) / len(xs), names, [(None, yy) for yy in ys])
+        link(net, home_x(net, names), names, [(None, yy) for yy in ys])
     done |= {"ocl_en", "imon"} | set(buses)
     nets = []
-    homes = [r["bias_p"], r["bias_n"]] + [r[name] for name in order if name.startswith("ocl")] + [r["mb1_1"]]
     for row in homes:
         for net, x, _, kind in row.pins:
             if net not in nets:
@@ -437,9 +513,7 @@ def wire(canvas, d, rows, resistor_ends, core, top, buses):
         names = [name for name in order if users(r[name], net)]
         if net in done or net in port_nets or len(names) < 2:
             continue
-        home = next(row for row in homes if users(row, net))
-        xs = users(home, net)
-        link(net, sum(xs) / len(xs), names)
+        link(net, home_x(net, [name for name in names if r[name] in homes]), names)
 
     reach = {}
     for net, x, targets, _ in links:
