@@ -297,17 +297,16 @@ def build(cells, out):
         return [d[name] for name in names]
 
     # ROW PLAN, BOTTOM UP
-    # Each row holds one or more arrays, each framed by its own dummies. The converter and monitor-copy
-    # array shares the bias nMOS row, since on a row of its own it filled a quarter of the width.
+    # Each row holds one or more arrays, each framed by its own dummies. The bias nMOS row takes no
+    # loop devices, since its tracks are full once the replicas' nets reach their verticals.
     plan = {}
     rest = [dev for dev in bias if dev.model != "rppd" and dev.name not in moved]
     converters = interdigitate(group(d, "xmconvert_a"), group(d, "xmconvert_b"))
-    plan["bias_n"] = ([[dev for dev in rest if "nmos" in dev.model],
-                       pick("xmcopy_switch_a1", "xmcopy_a1", "xmcopy_switch_a2", "xmcopy_a2", "xmenable_shortn")
-                       + converters + pick("xmcopy_b2", "xmcopy_switch_b2", "xmcopy_b1", "xmcopy_switch_b1")], n_power)
+    plan["bias_n"] = ([[dev for dev in rest if "nmos" in dev.model]], n_power)
     plan["bias_p"] = ([[dev for dev in rest if "pmos" in dev.model]], p_power)
 
     # offset loop
+    plan["ocl_n2"] = ([pick("xmenable_shortn") + converters], n_power)
     plan["ocl_n1"] = ([pick("xmenable_invn", "xmgate_switch_a", "xmgate_a", "xmpull_a", "xmselect_diode", "xmpull_b",
                             "xmgate_b", "xmgate_switch_b", "xmq_replica", "xmq_switch")], n_power)
     plan["ocl_p1"] = ([pick("xmenable_shortp", "xmsense_capa", "xmia", "xmtail", "xmib", "xmsense_capb")], p_power)
@@ -479,7 +478,8 @@ def wire(canvas, d, rows, resistor_ends, core, top, buses):
 
     # INPUTS, SIGNAL PATH AND OUTPUTS
     for side, half in ((-1, "a"), (1, "b")):
-        link(f"in{half}", side * (core + 8.0), ["mb1_1", "mb1_2", "m1"], [(None, 0.3)], fixed=True)
+        extra_users = [name for name in ("ocl_extra_n", "ocl_extra_p") if name in r and users(r[name], f"in{half}")]
+        link(f"in{half}", side * (core + 8.0), extra_users + ["mb1_1", "mb1_2", "m1"], [(None, 0.3)], fixed=True)
         link(f"out{half}", side * 8.0, ["m3", "mb3"], [(None, top)])
         link(f"x1{half}", side * 10.0, ["m1", "m1p_1", "m1p_2", "loads", "m2"])
         link(f"m2{half}", side * 6.0, ["m2", "mp2"])
