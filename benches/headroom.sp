@@ -85,6 +85,8 @@ foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xm
 + xocl.xmpull_b.nsg13_lv_nmos xocl.xmq_feed.nsg13_lv_pmos
 + xocl.xmtrima_1.nsg13_lv_nmos xocl.xmtrimb_1.nsg13_lv_nmos xocl.xmcopy_a1.nsg13_lv_nmos
 + xocl.xmcopy_b1.nsg13_lv_nmos xocl.xmcopy_a2.nsg13_lv_nmos xocl.xmcopy_b2.nsg13_lv_nmos
++ xocl.xmcopy_cascode_a1.nsg13_lv_nmos xocl.xmcopy_cascode_a2.nsg13_lv_nmos xocl.xmcopy_cascode_b1.nsg13_lv_nmos
++ xocl.xmcopy_cascode_b2.nsg13_lv_nmos xocl.xmcascode_feed_a.nsg13_lv_pmos xocl.xmcascode_feed_b.nsg13_lv_pmos
 + xocl.xmcopy_diode_a_1.nsg13_lv_pmos xocl.xmcopy_diode_b_1.nsg13_lv_pmos
 + xbias.xmpocl_feed.nsg13_lv_nmos xbias.xmpocl_diode_1.nsg13_lv_pmos
   let m = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]

@@ -61,6 +61,7 @@ def test_loop_devices_without_a_place_by_name_are_still_drawn(tmp_path):
              "xmspare_p spare ocl_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
              "xrspare spare vss vss rppd w=2u l=10u\n")
     ocl.write_text(ocl.read_text().replace(".ends tia_ocl", extra + ".ends tia_ocl"))
-    # each spare MOS comes with the two dummies of its own row
+    # the loop's extra rows already hold the monitor copies and their cascodes, so each spare MOS
+    # joins its row's array without new dummies
     transistors, resistors = build_and_count(cells, tmp_path / "extra.gds", tmp_path)
-    assert (transistors, resistors) == (reference[0] + 6, reference[1] + 1)
+    assert (transistors, resistors) == (reference[0] + 2, reference[1] + 1)
