@@ -609,6 +609,14 @@ Layout area
   row of their kind of their own, and resistors join the bias lines. A MIM
   other than the integrator units stops the build.
 
+  The monitor's cascodes and their level diodes then took both extra loop
+  rows, and with them the bias nMOS row found no track for vcas. The
+  converters went back to a loop row of their own, and the input verticals
+  now reach the extra rows, whose level diodes sit on ina and inb (LVS had
+  lost them). The cell is 54,335 µm², over the 40,000 µm² target for both
+  loops, with DRC, LVS and the CFa via fault passing (signoff run
+  signoff/tia_layout.toml on the layout script of commit 49f6490).
+
 Planted CF fault
   With CF left out of both halves (the fault patch on a copy of commit
   96d0543, ``signoff sim`` on the extracted tia) the differential margin

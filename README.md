@@ -1,6 +1,6 @@
 # Differential TIA on IHP SG13G2
 
-This IP is a differential transimpedance amplifier on IHP SG13G2, the first stage of a fiber-optic receiver. It turns the current of a photodiode with 2 pF on each input into a differential voltage with 60 dBΩ of transimpedance over more than 1 GHz, from a 1.08 to 1.32 V supply and from -40 to 105 °C. It is built from sg13_lv transistors, rppd resistors and cap_cmim capacitors, and a bench reference current of 100 µA sets every bias. An offset-cancellation loop inside the same cell nulls the average photocurrent of a photodiode on one input, and the mismatch offset, and reports that current at imon. The whole amplifier with its bias and the loop is drawn by script (doc/tia_layout.png), 140.2 by 277.2 µm (signoff run signoff/tia_layout.toml at commit a28245b).
+This IP is a differential transimpedance amplifier on IHP SG13G2, the first stage of a fiber-optic receiver. It turns the current of a photodiode with 2 pF on each input into a differential voltage with 60 dBΩ of transimpedance over more than 1 GHz, from a 1.08 to 1.32 V supply and from -40 to 105 °C. It is built from sg13_lv transistors, rppd resistors and cap_cmim capacitors, and a bench reference current of 100 µA sets every bias. An offset-cancellation loop inside the same cell nulls the average photocurrent of a photodiode on one input, and the mismatch offset, and reports that current at imon. The whole amplifier with its bias and the loop is drawn by script (doc/tia_layout.png) and takes 54,335 µm² (`signoff run signoff/tia_layout.toml` at commit e51c5fa).
 
 Each half has three stages in one shunt-shunt loop. A common-gate input M1 takes the photodiode current, and a pMOS injection source M1P carries most of its bias current so that the load R1 can stay large. A cascoded common-source stage M2 follows. Its bleed source MP2 feeds the cascode source, so R2 alone loads x2 and the bleed keeps its VDS at 1.08 V. A source follower M3 drives the 250 Ω load. RF beside CF returns each output to its own input, and CF sets the phantom zero that gives the phase margin. The same loop sets the common mode. Every bias line is decoupled on chip.
 
