@@ -419,6 +419,51 @@ Offset-cancellation loop
   Each failure below counts as one recorded attempt at the rows that it
   touched.
 
+Cost of the idle offset loop
+  The plan allows the loop, idle at dark, 3% of bandwidth, 0.4 pA/√Hz of
+  noise, 0.1 dB of transimpedance, 5° of differential margin and 0.1 mW.
+  We compare the sign-off run at commit 49f6490 (loop and repaired bias)
+  with the one at commit 7364907 (amplifier alone), and with the run of the
+  repaired bias alone at commit f7498ba where it separates the two:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row, worst corner
+       - 7364907
+       - f7498ba
+       - 49f6490
+       - Loop's share
+     * - Bandwidth (ss_hot)
+       - 1.136 GHz
+       - 1.127 GHz
+       - 1.105 GHz
+       - -2.0%
+     * - Noise (ff_hot)
+       - 18.91 pA/√Hz
+       - 18.98 pA/√Hz
+       - 19.29 pA/√Hz
+       - +0.31 pA/√Hz
+     * - Transimpedance (ff_hot)
+       - 61.19 dBΩ
+       - 61.20 dBΩ
+       - 61.21 dBΩ
+       - +0.01 dB
+     * - Differential margin (ff_cold)
+       - 64.5°
+       - not recorded
+       - 64.0°
+       - -0.5° with the bias
+     * - Power (tt)
+       - 17.02 mW
+       - 18.6 mW
+       - 18.55 mW
+       - below what the runs resolve
+
+  Every share is within its allowance. The loop draws 5 to 20 µA of idle
+  trim current and about 5 µA in its own branches, near 0.03 mW at 1.2 V by
+  hand.
+
 Trim gate driven straight from the integrator
   The first cut had the integrator's outputs on the trim gates themselves.
   With the idle trim current of a few µA the gates sat at 0.03 to 0.15 V at
