@@ -440,8 +440,10 @@ requirement was eased.
      - The loop bench runs with ocl_en low, where the trim sinks sit at
        their idle current and the integrator capacitors hold their gates.
      - Both phase-margin rows at every corner; the ocl_loop bench.
-     - fixed: loop.sp holds ocl_en low; ocl_loop measures the offset loop at
-       its sense inputs, 68 deg at 1 mA and 91 deg dark at tt
+     - fixed: loop.sp holds ocl_en low, and both margins are met at every
+       corner (64.0 and 95.3 deg at worst); ocl_loop measures the offset
+       loop at its sense inputs, 67 to 73 deg over the corners (sign-off run
+       at commit 49f6490)
    * - R4-3
      - major
      - A triode shunt across each R2 carries DC through M2C and M2 and takes
@@ -457,8 +459,10 @@ requirement was eased.
        against the idle replica.
      - The photocurrent bench at 1 mA at every corner.
      - fixed: a selector holds the lower gate; 1 mA is reached at every
-       corner with 1.5 to 4.6 mV of residual, and imon takes the difference
-       of the two trim currents (its copies still read high, see pending)
+       corner with 1.5 to 4.6 mV of residual and 2.9 to 4.5 mV of
+       common-mode shift, and imon takes the difference of the two trim
+       currents; its copies still read up to 16% off, so ocl_monitor is
+       pending (sign-off run at commit 49f6490)
    * - R4-5
      - major
      - A time step on the extracted tia costs about 10 ms, so long
@@ -475,5 +479,6 @@ requirement was eased.
      - Sense pole far above the crossover; the photocurrent bench holds
        Zt(1 MHz) within 0.05 dB of dark.
      - The photocurrent bench; the ocl_peaking row.
-     - partly: the sense pole is near 3 MHz and the crossover 10 to 95 kHz;
-       Zt(1 MHz) moves 0.03 to 0.09 dB with light, and ff_cold misses
+     - partly: the sense pole is near 3 MHz and the lower corner 28 to
+       91 kHz; Zt(1 MHz) moves 0.02 to 0.11 dB with light, and ff_cold
+       misses (ocl_light pending); peaking at most 0.47 dB
