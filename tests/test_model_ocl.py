@@ -195,16 +195,6 @@ def module_params():
     return values
 
 
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    assert shutil.which("openvaf"), "openvaf is not on PATH"
-    out = tmp_path_factory.mktemp("osdi") / "tia.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "tia.va"), "-o", str(out)],
-                            capture_output=True, text=True, timeout=TIMEOUT_S)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return out
-
-
 def lower_corner(values, light, folder, osdi):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)

@@ -114,16 +114,6 @@ def reference(p):
 
 
 # SIMULATION
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    assert shutil.which("openvaf"), "openvaf is not on PATH"
-    out = tmp_path_factory.mktemp("osdi") / "tia.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "tia.va"), "-o", str(out)],
-                            capture_output=True, text=True, timeout=TIMEOUT_S)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return out
-
-
 def simulate(values, folder, osdi):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
