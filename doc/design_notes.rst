@@ -560,6 +560,34 @@ Run times
   most of it (ac, loop, noise and the lower corner, 16 to 36 s each with two
   runs side by side).
 
+  With the offset loop drawn, .ci/run passed three times in a row on clean
+  clones with an empty HOME on this 8-core machine, each ending SIGNOFF OPEN
+  for signoff/tia.toml and SIGNOFF PASS for signoff/tia_layout.toml, with
+  298 own tests passing and both the swapped-sense and the CF faults
+  caught:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Commit
+       - Time
+     * - 1
+       - 055be4e
+       - 12 min 9 s
+     * - 2
+       - d476d31
+       - 12 min 20 s
+     * - 3
+       - d476d31
+       - 10 min 58 s
+
+  The commits between the first and the other two change documents, model
+  parameter files and test fixtures only. Of each run, the spec check of
+  signoff/tia.toml takes about 9 minutes and its faults 2 minutes. The new
+  transients state their step counts: ocl_settle about 2,200 steps on the
+  extracted tia, ocl_startup about 2,000 on the schematic.
+
 Layout
   layout/tia_layout.py draws the whole tia from the kit's PCells and reads
   every size from the cells. The script computes each wire's coordinates

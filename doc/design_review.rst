@@ -471,7 +471,8 @@ requirement was eased.
        edges have passed; slow loops are judged with AC benches.
      - The CI time of each landing, recorded in the design notes.
      - fixed for the offset loop: ocl_settle and ocl_startup run about 2,200
-       and 2,000 steps
+       and 2,000 steps, and .ci/run took 11 to 12.3 minutes in three clean
+       runs (design notes, Run times)
    * - R4-6
      - medium
      - A sense pole at ten times the loop's crossover lifts the
