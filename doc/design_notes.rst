@@ -531,7 +531,10 @@ Start-up of the offset loop
   After the supply ramp the integrator capacitors start at 0 V and the pair's
   35 nA charges them at about 4 mV/µs, so 100 µs after the ramp the trim
   currents are still 65% under their quiescent value at tt (ocl_startup
-  bench), while the differential output is already 0 mV. A start-up current
+  bench), while the differential output is already 0 mV. At ss_cold they
+  are still off at 100 µs, but the same bench run to 600 µs finds them
+  settled within 0.001% (``signoff sim`` at commit 12ce0d6), so the loop is
+  slow to start rather than stuck. A start-up current
   into ia and ib while the trim gates are low would mend it. Not mended yet;
   the ocl_startup row is pending.
 
