@@ -533,7 +533,7 @@ Start-up of the offset loop
   currents are still 65% under their quiescent value at tt (ocl_startup
   bench), while the differential output is already 0 mV. At ss_cold they
   are still off at 100 µs, but the same bench run to 600 µs finds them
-  settled within 0.001% (``signoff sim`` at commit 12ce0d6), so the loop is
+  settled within 0.001% (``signoff sim`` on the cells of commit d476d31), so the loop is
   slow to start rather than stuck. A start-up current
   into ia and ib while the trim gates are low would mend it. Not mended yet;
   the ocl_startup row is pending.
