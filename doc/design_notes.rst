@@ -545,6 +545,12 @@ Headroom of the offset loop
   it into 10 kΩ, and the pair's drain is 1 mV short at ss_hot. The
   ocl_headroom row and the headroom row at ff_hot are pending.
 
+  Two tries at raising ia at ff_hot were reverted. Two converter fingers in
+  place of four lifted it by 30 mV but left 5.6 mV of residual at ss_hot
+  and 1 mA, where the pair ran out of room. A 13 kΩ bleed gave a dark
+  operating point at ss_cold with both converters off (ia at 0.03 V), and
+  the same 5.6 mV at ss_hot.
+
 Run times
   The first whole extracted run, ``signoff run signoff/tia.toml`` at commit
   96d0543 on an 8-core machine with nothing else running, took 1 min 48 s
