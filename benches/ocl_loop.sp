@@ -13,20 +13,23 @@ vocl_en ocl_en 0 {vdd}
 
 * AMPLIFIER, SENSE INPUTS OPEN
 * tia_wired with the loop's sense pins brought out, since a drawn net can't be cut
-xbias vdd 0 iref vggl vcas nsink psrc pbleed nfol pocl tia_bias
-xinput vdd 0 ina inb x1a x1b vggl nsink psrc tia_input
-xgain vdd 0 x1a x1b x2a x2b vcas pbleed tia_gain
-xfollower vdd 0 x2a x2b outa outb nfol tia_follower
-xfeedback ina inb outa outb 0 tia_feedback
-xocl vdd 0 sensea senseb ina inb ocl_en imon pocl tia_ocl
-xcwa ina 0 cparasitic c={cw_in}
-xcwb inb 0 cparasitic c={cw_in}
-xcx1a x1a 0 cparasitic c={cw_x1}
-xcx1b x1b 0 cparasitic c={cw_x1}
-xcx2a x2a 0 cparasitic c={cw_x2a}
-xcx2b x2b 0 cparasitic c={cw_x2b}
-xcoa outa 0 cparasitic c={cw_outa}
-xcob outb 0 cparasitic c={cw_outb}
+.subckt tia_sense_open vdd vss iref ina inb outa outb sensea senseb ocl_en imon
+xbias vdd vss iref vggl vcas nsink psrc pbleed nfol pocl tia_bias
+xinput vdd vss ina inb x1a x1b vggl nsink psrc tia_input
+xgain vdd vss x1a x1b x2a x2b vcas pbleed tia_gain
+xfollower vdd vss x2a x2b outa outb nfol tia_follower
+xfeedback ina inb outa outb vss tia_feedback
+xocl vdd vss sensea senseb ina inb ocl_en imon pocl tia_ocl
+xcwa ina vss cparasitic c={cw_in}
+xcwb inb vss cparasitic c={cw_in}
+xcx1a x1a vss cparasitic c={cw_x1}
+xcx1b x1b vss cparasitic c={cw_x1}
+xcx2a x2a vss cparasitic c={cw_x2a}
+xcx2b x2b vss cparasitic c={cw_x2b}
+xcoa outa vss cparasitic c={cw_outa}
+xcob outb vss cparasitic c={cw_outb}
+.ends tia_sense_open
+xdut vdd 0 iref ina inb outa outb sensea senseb ocl_en imon tia_sense_open
 
 * PHOTODIODE
 vpd_bias pd_bias 0 {vdd}
