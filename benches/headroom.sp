@@ -77,18 +77,21 @@ foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xm
 + xbias.xmout_sink_1.nsg13_lv_nmos xbias.xmfollower_replica.nsg13_lv_nmos
 + xbias.xmfollower_copy.nsg13_lv_nmos xbias.xmr2_diode_1.nsg13_lv_pmos
 + xbias.xmr2_copy_1.nsg13_lv_pmos
-+ xocl.xmtail.nsg13_lv_pmos xocl.xmia.nsg13_lv_pmos xocl.xmib.nsg13_lv_pmos
-+ xocl.xmconvert_a_1.nsg13_lv_nmos xocl.xmconvert_b_1.nsg13_lv_nmos xocl.xmexcess_out_a_1.nsg13_lv_pmos
-+ xocl.xmexcess_out_b_1.nsg13_lv_pmos xocl.xmconvert_copy_a_1.nsg13_lv_pmos xocl.xmconvert_copy_b_1.nsg13_lv_pmos
-+ xocl.xmselect_tail.nsg13_lv_pmos xocl.xmselect_a.nsg13_lv_pmos xocl.xmselect_b.nsg13_lv_pmos
-+ xocl.xmselect_q.nsg13_lv_pmos xocl.xmpull_a.nsg13_lv_nmos
-+ xocl.xmpull_b.nsg13_lv_nmos xocl.xmq_feed.nsg13_lv_pmos
-+ xocl.xmtrima_1.nsg13_lv_nmos xocl.xmtrimb_1.nsg13_lv_nmos xocl.xmcopy_a1.nsg13_lv_nmos
-+ xocl.xmcopy_b1.nsg13_lv_nmos xocl.xmcopy_a2.nsg13_lv_nmos xocl.xmcopy_b2.nsg13_lv_nmos
-+ xocl.xmcopy_cascode_a1.nsg13_lv_nmos xocl.xmcopy_cascode_a2.nsg13_lv_nmos xocl.xmcopy_cascode_b1.nsg13_lv_nmos
-+ xocl.xmcopy_cascode_b2.nsg13_lv_nmos xocl.xmcascode_feed_a.nsg13_lv_pmos xocl.xmcascode_feed_b.nsg13_lv_pmos
-+ xocl.xmcopy_diode_a_1.nsg13_lv_pmos xocl.xmcopy_diode_b_1.nsg13_lv_pmos
-+ xbias.xmpocl_feed.nsg13_lv_nmos xbias.xmpocl_diode_1.nsg13_lv_pmos
++ xocl.xmcascode_feed_a.nsg13_lv_pmos xocl.xmcascode_feed_b.nsg13_lv_pmos xocl.xmconvert_a_1.nsg13_lv_nmos
++ xocl.xmconvert_b_1.nsg13_lv_nmos xocl.xmconvert_cascode_a_1.nsg13_lv_nmos
++ xocl.xmconvert_cascode_b_1.nsg13_lv_nmos xocl.xmconvert_copy_a_1.nsg13_lv_pmos
++ xocl.xmconvert_copy_b_1.nsg13_lv_pmos xocl.xmcopy_a1.nsg13_lv_nmos xocl.xmcopy_a2.nsg13_lv_nmos
++ xocl.xmcopy_b1.nsg13_lv_nmos xocl.xmcopy_b2.nsg13_lv_nmos xocl.xmcopy_cascode_a1.nsg13_lv_nmos
++ xocl.xmcopy_cascode_a2.nsg13_lv_nmos xocl.xmcopy_cascode_b1.nsg13_lv_nmos
++ xocl.xmcopy_cascode_b2.nsg13_lv_nmos xocl.xmexcess_out_a_1.nsg13_lv_pmos xocl.xmexcess_out_b_1.nsg13_lv_pmos
++ xocl.xmfeed_cascode_a_1.nsg13_lv_pmos xocl.xmfeed_cascode_b_1.nsg13_lv_pmos xocl.xmia.nsg13_lv_pmos
++ xocl.xmib.nsg13_lv_pmos xocl.xmlevel_feed.nsg13_lv_pmos xocl.xmpcas_sink.nsg13_lv_nmos
++ xocl.xmpull_a.nsg13_lv_nmos xocl.xmpull_b.nsg13_lv_nmos xocl.xmq_feed.nsg13_lv_pmos
++ xocl.xmselect_a.nsg13_lv_pmos xocl.xmselect_b.nsg13_lv_pmos xocl.xmselect_q.nsg13_lv_pmos
++ xocl.xmselect_tail.nsg13_lv_pmos xocl.xmstart_sink_a.nsg13_lv_nmos xocl.xmstart_sink_b.nsg13_lv_nmos
++ xocl.xmtail.nsg13_lv_pmos xocl.xmtrima_1.nsg13_lv_nmos xocl.xmtrimb_1.nsg13_lv_nmos
++ xocl.xmvon_feed.nsg13_lv_pmos
++ xbias.xmpocl_feed.nsg13_lv_nmos xbias.xmpocl_cascode.nsg13_lv_nmos xbias.xmpocl_diode_1.nsg13_lv_pmos
   let m = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
   if m lt margin
     let margin = m

@@ -6,6 +6,12 @@ vblock vdd_block 0 {vdd}
 xblock vdd_bias vdd_block outa outb ina inb ia ib vdd_block imon block_ocl
 vimon imon 0 0
 
+* OPERATING POINT
+* The trim sweep starts with ia at 0 V, where the DC solution fails at ss_cold and falls back to a
+* transient one unless the switched-off nodes of source stepping have 1 Tohm shunts, as in
+* benches/harness.inc.
+.option rshunt=1e12
+
 * SENSE DRIVE
 vouta outa 0 dc {vout_dc} ac 1
 voutb outb 0 dc {vout_dc} ac 1 180
@@ -38,10 +44,12 @@ alter ria 1e-3
 alter rib 1e-3
 
 * SENSE DRIVE
+* The trim current follows the pair's current through the zero resistor, since ia is held.
 ac dec 20 100 100meg
 let sense_a = i(via)
 let sense_b = i(vib)
-wrdata ocl_from_out.txt sense_a sense_b
+let trim_a = -i(vina)
+wrdata ocl_from_out.txt sense_a sense_b trim_a
 
 * INTEGRATOR DRIVE, DIFFERENTIAL
 alter @vouta[acmag] = 0

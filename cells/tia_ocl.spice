@@ -20,13 +20,14 @@ xrsb_7 rsb_6 rsb_7 vss rppd w=1u l=24u
 xrsb_8 rsb_7 sb vss rppd w=1u l=24u
 
 * INTEGRATOR
-* The pair drives the converter gates at pa and pb, and the capacitors through rza and rzb, whose
-* zero near 6 MHz cancels the phase of the sense pole and the gate low-pass at 1 MHz.
+* The pair drives the converter gates at pa and pb, and the capacitors through rza and rzb. Their
+* zero near 4 MHz leaves the loop a lift at 1 MHz that matches what the trim sink's output
+* resistance takes from the transimpedance at 1 mA, so Zt at 1 MHz holds with light.
 xmtail tail pocl vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ; an eighth of a unit or so, which sets the integrator's gm; small, since the output common mode moves its drain
-xmia pa sa tail vdd sg13_lv_pmos w=2.5u l=16u ng=1 ; 40 um2 for the offset with the loop on, narrow for a high tail
-xmib pb sb tail vdd sg13_lv_pmos w=2.5u l=16u ng=1
-xrza pa ia vss rppd w=1u l=17.8u ; about 4.7 kohm
-xrzb pb ib vss rppd w=1u l=17.8u
+xmia pa sa tail vdd sg13_lv_pmos w=1.5u l=6u ng=1 ; small, since its gate charge lags the current near 1 MHz; the pull-downs set the offset
+xmib pb sb tail vdd sg13_lv_pmos w=1.5u l=6u ng=1
+xrza pa ia vss rppd w=1u l=28u ; about 7.3 kohm
+xrzb pb ib vss rppd w=1u l=28u
 
 * INTEGRATOR CAPACITORS
 xcia_1 ia vss cap_cmim w=25u l=25u ; MIM, since a MOS gate leaks nanoamperes at ff_hot against the pair's 35 nA
@@ -50,13 +51,19 @@ xmconvert_a_2 converter_da pa converter_sa vss sg13_lv_nmos w=7u l=0.13u ng=1
 xrdega converter_sa vss vss rppd w=2u l=7.7u ; 1 kohm, which evens the loop gain from dark to 1 mA
 xmconvert_cascode_a_1 converter_a von converter_da vss sg13_lv_nmos w=10u l=0.5u ng=1 ; from von, a level referred to vss
 xmconvert_cascode_a_2 converter_a von converter_da vss sg13_lv_nmos w=10u l=0.5u ng=1
-xmconvert_diode_a_1 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 25 uA at full range, a fortieth of the trim current
+xmconvert_diode_a_1 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; 25 uA at full range, a fortieth of the trim current; wide, so the cascode below keeps its VDS at ss_cold
 xmconvert_diode_a_2 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_diode_a_3 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_diode_a_4 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_decap_a vdd converter_a vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ; to vdd, so the mirror gate rides on the supply
 xmconvert_copy_a_1 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_copy_a_2 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_copy_a_3 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_copy_a_4 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmfeed_cascode_a_1 ga pcas feed_a vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; holds the copy VSD as vdd moves
 xmfeed_cascode_a_2 ga pcas feed_a vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmfeed_cascode_a_3 ga pcas feed_a vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmfeed_cascode_a_4 ga pcas feed_a vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmgate_a ga ga gate_sa vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; a quarter of a trim finger
 xrgate_dega gate_sa gate_ra vss rppd w=2u l=24.4u ; forty times the trim degeneration
 xmgate_switch_a gate_ra von vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; a quarter of a switch finger
@@ -72,11 +79,17 @@ xmconvert_cascode_b_1 converter_b von converter_db vss sg13_lv_nmos w=10u l=0.5u
 xmconvert_cascode_b_2 converter_b von converter_db vss sg13_lv_nmos w=10u l=0.5u ng=1
 xmconvert_diode_b_1 converter_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_diode_b_2 converter_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_diode_b_3 converter_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_diode_b_4 converter_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_decap_b vdd converter_b vdd vdd sg13_lv_pmos w=10u l=10u ng=1
 xmconvert_copy_b_1 feed_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_copy_b_2 feed_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_copy_b_3 feed_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_copy_b_4 feed_b converter_b vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmfeed_cascode_b_1 gb pcas feed_b vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmfeed_cascode_b_2 gb pcas feed_b vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmfeed_cascode_b_3 gb pcas feed_b vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmfeed_cascode_b_4 gb pcas feed_b vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmgate_b gb gb gate_sb vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xrgate_degb gate_sb gate_rb vss rppd w=2u l=24.4u
 xmgate_switch_b gate_rb von vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
@@ -96,7 +109,7 @@ xmvon_decap_2 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1
 xmvon_decap_3 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1
 xmvon_decap_4 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1
 xmpcas_sink pcas nlevel vss vss sg13_lv_nmos w=1u l=10u ng=1
-xmpcas_diode pcas pcas vdd vdd sg13_lv_pmos w=1u l=40u ng=1 ; a VSG of about 0.7 V, over the copy's VSD and the cascode's VSG
+xmpcas_diode pcas pcas vdd vdd sg13_lv_pmos w=1u l=28u ng=1 ; a VSG of about 0.7 V, over the copy's VSD and the cascode's VSG
 xmpcas_decap vdd pcas vdd vdd sg13_lv_pmos w=10u l=5u ng=1
 
 * GATE LOW-PASS
@@ -190,25 +203,25 @@ xmstart_b ib start_b start_source vdd sg13_lv_pmos w=1u l=1u ng=1
 * imon sources the difference of the two trim currents over ten, whichever
 * input carries the light, so the idle current drops out.
 xmcascode_feed_a cascode_a pocl vdd vdd sg13_lv_pmos w=16u l=10u ng=1 ; about eight bias units
-xmcascode_level_a cascode_a cascode_a ina vss sg13_lv_nmos w=5u l=0.13u ng=1 ; a cascode width, so the copies sit at the input level near 20 uA of light
+xmcascode_level_a cascode_a cascode_a ina vss sg13_lv_nmos w=10u l=0.13u ng=1 ; wide, so the copies' drains sit near the input level from 25 to 250 uA of light
 xmcascode_feed_b cascode_b pocl vdd vdd sg13_lv_pmos w=16u l=10u ng=1
-xmcascode_level_b cascode_b cascode_b inb vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmcascode_level_b cascode_b cascode_b inb vss sg13_lv_nmos w=10u l=0.13u ng=1
 xmcopy_a1 copy_ca1 gta copy_sa1 vss sg13_lv_nmos w=10u l=0.13u ng=1 ; one trim finger, a tenth
 xrcopy_a1 copy_sa1 copy_ra1 vss rppd w=2u l=6u ; ten times the trim degeneration
 xmcopy_switch_a1 copy_ra1 von vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ; one switch finger
-xmcopy_cascode_a1 copy_pa cascode_a copy_ca1 vss sg13_lv_nmos w=20u l=0.13u ng=1 ; holds the copy near the input level
+xmcopy_cascode_a1 copy_pa cascode_a copy_ca1 vss sg13_lv_nmos w=40u l=0.13u ng=1 ; holds the copy near the input level
 xmcopy_a2 copy_ca2 gta copy_sa2 vss sg13_lv_nmos w=10u l=0.13u ng=1
 xrcopy_a2 copy_sa2 copy_ra2 vss rppd w=2u l=6u
 xmcopy_switch_a2 copy_ra2 von vss vss sg13_lv_nmos w=10u l=0.13u ng=1
-xmcopy_cascode_a2 excess_a cascode_a copy_ca2 vss sg13_lv_nmos w=20u l=0.13u ng=1
+xmcopy_cascode_a2 excess_a cascode_a copy_ca2 vss sg13_lv_nmos w=40u l=0.13u ng=1
 xmcopy_b1 copy_cb1 gtb copy_sb1 vss sg13_lv_nmos w=10u l=0.13u ng=1 ; matches xmcopy_a1
 xrcopy_b1 copy_sb1 copy_rb1 vss rppd w=2u l=6u
 xmcopy_switch_b1 copy_rb1 von vss vss sg13_lv_nmos w=10u l=0.13u ng=1
-xmcopy_cascode_b1 copy_pb cascode_b copy_cb1 vss sg13_lv_nmos w=20u l=0.13u ng=1
+xmcopy_cascode_b1 copy_pb cascode_b copy_cb1 vss sg13_lv_nmos w=40u l=0.13u ng=1
 xmcopy_b2 copy_cb2 gtb copy_sb2 vss sg13_lv_nmos w=10u l=0.13u ng=1
 xrcopy_b2 copy_sb2 copy_rb2 vss rppd w=2u l=6u
 xmcopy_switch_b2 copy_rb2 von vss vss sg13_lv_nmos w=10u l=0.13u ng=1
-xmcopy_cascode_b2 excess_b cascode_b copy_cb2 vss sg13_lv_nmos w=20u l=0.13u ng=1
+xmcopy_cascode_b2 excess_b cascode_b copy_cb2 vss sg13_lv_nmos w=40u l=0.13u ng=1
 xmcopy_diode_a_1 copy_pa copy_pa vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; two fingers, 50 uA each at 1 mA
 xmcopy_diode_a_2 copy_pa copy_pa vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmcopy_mirror_a_1 excess_b copy_pa vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; takes a share out of the other excess
@@ -217,22 +230,22 @@ xmcopy_diode_b_1 copy_pb copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; matche
 xmcopy_diode_b_2 copy_pb copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmcopy_mirror_b_1 excess_a copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmcopy_mirror_b_2 excess_a copy_pb vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
-xmexcess_diode_a_1 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; long, so imon follows the diode at any output level
-xmexcess_diode_a_2 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_diode_a_3 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_diode_a_4 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_a_1 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_a_2 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_a_3 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_a_4 imon excess_a vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_diode_b_1 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; matches xmexcess_diode_a
-xmexcess_diode_b_2 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_diode_b_3 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_diode_b_4 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_b_1 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_b_2 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_b_3 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmexcess_out_b_4 imon excess_b vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmexcess_diode_a_1 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ; long, so imon follows the diode at any output level
+xmexcess_diode_a_2 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_diode_a_3 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_diode_a_4 excess_a excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_a_1 imon excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_a_2 imon excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_a_3 imon excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_a_4 imon excess_a vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_diode_b_1 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ; matches xmexcess_diode_a
+xmexcess_diode_b_2 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_diode_b_3 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_diode_b_4 excess_b excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_b_1 imon excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_b_2 imon excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_b_3 imon excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmexcess_out_b_4 imon excess_b vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 
 * ENABLE
 xmenable_invp enable_n ocl_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

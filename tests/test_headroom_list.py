@@ -29,15 +29,18 @@ def subcircuits(paths):
     return cells
 
 
-# In the offset loop, switches (gates on vdd or the enable), diodes and the
-# monitor's rectifying mirrors, one of which is off by design, have no margin.
-SWITCH_GATES = ("vdd", "ocl_en", "enable_n")
+# In the offset loop, switches, the enable, diodes, the start-up aid (off once
+# the converters run) and the monitor's rectifying mirrors, one of which is off
+# by design, have no margin.
+SWITCH_GATES = ("ocl_en", "enable_n")
 RECTIFIERS = ("xmcopy_mirror_a", "xmcopy_mirror_b")
+START_AID = ("xmstart_feed", "xmstart_a", "xmstart_b", "xmstart_sense_a", "xmstart_sense_b")
 
 
 def exempt(cell, tokens):
-    drain, gate = tokens[1], tokens[2]
-    return cell == "tia_ocl" and (drain == gate or gate in SWITCH_GATES or group(tokens[0]) in RECTIFIERS)
+    drain, gate, name = tokens[1], tokens[2], group(tokens[0])
+    return cell == "tia_ocl" and (drain == gate or gate in SWITCH_GATES or "switch" in name
+                                  or name in RECTIFIERS or name in START_AID)
 
 
 def mos_devices(cells, required=False):

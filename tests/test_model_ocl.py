@@ -19,8 +19,9 @@ LEVEL = np.round(np.arange(0, 1.0005, 1e-3), 6)  # dc via 0 1 1m
 
 # known answer: an exponential trim law, so every knot has a closed form
 IDLE_LEVEL, IDLE_TRIM, RISE, SLOPE = 0.33, 12e-6, 10e-6, 0.04
-LOOP = {"vin": 0.32, "vi": IDLE_LEVEL, "gmi": 0.55e-6, "fs": 3.2e6, "ci": 5.7e-12, "go": 9e-9, "gcm": 1.3e-6,
-        "dsel": 8e-3, "lam": 0.9, "gdt": 15e-6, "cd": 82e-15, "cm": 420e-15, "rm": 11.5e3}
+LOOP = {"vin": 0.32, "vi": IDLE_LEVEL, "gmi": 0.46e-6, "fs": 57e6, "tzs": 21e-9, "rz": 7.3e3, "ci": 5.7e-12,
+        "go": 9e-9, "gcm": 1.3e-6, "dsel": 8e-3, "fg0": 2.1e6, "fg2": 3.0e6, "fg4": 3.7e6, "lam": 0.9, "gdt": 15e-6,
+        "cd": 99e-15, "cm": 1.08e-12, "rm": 70e3, "cl": 73e-15, "rl": 20e3}
 TIMEOUT_S = 300
 
 
@@ -44,18 +45,29 @@ def soft_min_share(apart, width):
     return 0.5 * (1 - apart / math.sqrt(apart ** 2 + width ** 2))
 
 
+def input_admittance(frequency, p, conductance):
+    s = jw(frequency)
+    return (conductance + s * p["cd"] + s * p["cm"] / (1 + s * p["cm"] * p["rm"])
+            + s * p["cl"] / (1 + s * p["cl"] * p["rl"]))
+
+
 def bench_data(p=LOOP, sense_sign=1.0):
     """What benches/model_ocl.sp writes for a tia_ocl that is exactly tia_ocl_va."""
     s = jw(LOOP_FREQUENCY)
-    pair = sense_sign * p["gmi"] / (1 + s / (2 * np.pi * p["fs"]))
+    knots = law_knots()
+    pair = sense_sign * p["gmi"] * (1 - s * p["tzs"]) / (1 + s / (2 * np.pi * p["fs"]))
     node = p["go"] + s * p["ci"]
-    apart = law_knots()[2][0] - p["vi"]
+
+    # trim per volt at pa, through the trim pole of each level
+    trim_idle, trim_250, trim_1000 = (knots[k][2] / (1 + s / (2 * np.pi * p[f"fg{k}"])) for k in (0, 2, 4))
+    apart = knots[2][0] - p["vi"]
     trim = law(LEVEL)
-    y_input = (p["gdt"] + p["lam"] * IDLE_TRIM + jw(INPUT_FREQUENCY) * p["cd"]
-               + jw(INPUT_FREQUENCY) * p["cm"] / (1 + jw(INPUT_FREQUENCY) * p["cm"] * p["rm"]))
-    return {"frequency": LOOP_FREQUENCY, "sense_a": -pair, "sense_b": pair, "node_diff": node,
-            "node_cm": node + p["gcm"], "node_250": node + p["gcm"] * soft_min_share(apart, p["dsel"]),
-            "input_frequency": INPUT_FREQUENCY, "input_admittance": y_input, "level": LEVEL, "trim": trim,
+    return {"frequency": LOOP_FREQUENCY, "sense_a": -pair, "sense_b": pair, "sense_trim": -pair * p["rz"] * trim_idle,
+            "node_diff": node, "node_trim": trim_idle, "node_cm": node + p["gcm"],
+            "node_250": node + p["gcm"] * soft_min_share(apart, p["dsel"]), "trim_250": trim_250,
+            "trim_1000": trim_1000, "input_frequency": INPUT_FREQUENCY,
+            "input_admittance": input_admittance(INPUT_FREQUENCY, p, p["gdt"] + p["lam"] * IDLE_TRIM),
+            "level": LEVEL, "trim": trim,
             "trim_raised": trim * (1 + p["lam"] * extract.TRIM_RAISE) + p["gdt"] * extract.TRIM_RAISE,
             "idle_level": p["vi"], "vin": p["vin"]}
 
@@ -63,9 +75,11 @@ def bench_data(p=LOOP, sense_sign=1.0):
 # EXTRACTION
 def test_offset_loop_known_answer():
     found = extract.offset_loop(**bench_data())
+    assert sorted(found) == sorted(params.MODULES["ocl"][1])
     for name, value in LOOP.items():
-        # the sense pole comes from one phase point, the Miller branch from two admittances
-        rel = 1e-2 if name in ("fs", "cm", "rm", "cd", "lam", "gdt", "dsel") else 1e-6
+        # the poles and zeros come from one point against 100 Hz, the input load from a grid of corners
+        rel = {"fs": 1e-2, "tzs": 1e-3, "fg0": 1e-3, "fg2": 1e-3, "fg4": 1e-3, "lam": 1e-2, "gdt": 1e-2,
+               "dsel": 1e-2, "cd": 2e-2, "cm": 2e-2, "rm": 2e-2, "cl": 2e-2, "rl": 2e-2}.get(name, 1e-6)
         assert found[name] == pytest.approx(value, rel=rel), name
     for number, (level, current, slope) in enumerate(law_knots()):
         assert found[f"tv{number}"] == pytest.approx(level, abs=2e-5), number
