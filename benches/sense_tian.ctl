@@ -9,7 +9,7 @@ alter @isenseb[acmag] = 0
 alter @vsensea[acmag] = 1
 alter @vsenseb[acmag] = 1
 alter @vsenseb[acphase] = 180
-ac dec 20 100 100meg
+ac dec 20 10 100meg
 let sense_a = (v(sensea) - v(senseb)) / 2
 set sense_vplot = $curplot
 
@@ -18,7 +18,7 @@ alter @vsenseb[acmag] = 0
 alter @isensea[acmag] = 1
 alter @isenseb[acmag] = 1
 alter @isenseb[acphase] = 180
-ac dec 20 100 100meg
+ac dec 20 10 100meg
 let sense_b = -(i(vsensea) - i(vsenseb)) / 2
 
 * Tian's loop gain, positive for negative feedback

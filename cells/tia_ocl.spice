@@ -127,16 +127,16 @@ xmgate_cap_b_3 vss gtb vss vss sg13_lv_nmos w=10u l=8u ng=1
 * LOWER-GATE SELECTOR
 * Of ga and gb only the lower conducts against vq, so the common-mode
 * feedback holds the idle trim sink at the replica's current.
-xmselect_tail ctail pocl vdd vdd sg13_lv_pmos w=1u l=40u ng=1 ; as xmtail
+xmselect_tail ctail pocl vdd vdd sg13_lv_pmos w=1u l=20u ng=1 ; twice xmtail, for a common-mode loop fast against the pull-downs' gates
 xmselect_a vss ga ctail vdd sg13_lv_pmos w=2u l=4u ng=1
 xmselect_b vss gb ctail vdd sg13_lv_pmos w=2u l=4u ng=1
 xmselect_q dq vq ctail vdd sg13_lv_pmos w=2u l=4u ng=1
-xmselect_diode dq dq vss vss sg13_lv_nmos w=1u l=10u ng=1 ; as each pull-down, so each sinks half the pair's tail at balance and the whole at most
-xmpull_a ia dq vss vss sg13_lv_nmos w=1u l=10u ng=1 ; long, so ia and ib apart move their currents little, and small, for a fast common-mode loop
-xmpull_b ib dq vss vss sg13_lv_nmos w=1u l=10u ng=1
+xmselect_diode dq dq vss vss sg13_lv_nmos w=3u l=15u ng=1 ; twice each pull-down on twice the pair's tail, so each sinks half that tail at balance and the whole at most
+xmpull_a ia dq vss vss sg13_lv_nmos w=1.5u l=15u ng=1 ; long, so ia and ib apart move their currents little, and small, for a fast common-mode loop
+xmpull_b ib dq vss vss sg13_lv_nmos w=1.5u l=15u ng=1
 
 * QUIESCENT REPLICA
-xmq_feed vq pocl vdd vdd sg13_lv_pmos w=2u l=20u ng=1 ; about half a unit, small for the idle current's mismatch yet high enough for the pull-downs at ff_hot
+xmq_feed vq pocl vdd vdd sg13_lv_pmos w=1u l=40u ng=1 ; an eighth of a unit, so the idle trim current and its mismatch stay small
 xmq_replica vq vq q_source vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; as xmgate_a
 xrq_deg q_source q_return vss rppd w=2u l=24.4u
 xmq_switch q_return von vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
