@@ -91,7 +91,7 @@ foreach device xinput.xm1a_1.nsg13_lv_nmos xinput.xm1b_1.nsg13_lv_nmos xinput.xm
 + xocl.xmselect_tail.nsg13_lv_pmos xocl.xmstart_sink_a.nsg13_lv_nmos xocl.xmstart_sink_b.nsg13_lv_nmos
 + xocl.xmtail.nsg13_lv_pmos xocl.xmtrima_1.nsg13_lv_nmos xocl.xmtrimb_1.nsg13_lv_nmos
 + xocl.xmvon_feed.nsg13_lv_pmos
-+ xbias.xmpocl_feed.nsg13_lv_nmos xbias.xmpocl_cascode.nsg13_lv_nmos xbias.xmpocl_diode_1.nsg13_lv_pmos
++ xbias.xmpocl_feed.nsg13_lv_nmos xbias.xmpocl_diode_1.nsg13_lv_pmos
   let m = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
   if m lt margin
     let margin = m

@@ -142,8 +142,7 @@ xmpbleed_decap_1 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1 ; to vdd, so th
 xmpbleed_decap_2 vdd pbleed vdd vdd sg13_lv_pmos w=10u l=5u ng=1
 
 * POCL
-xmpocl_feed pocl_feed iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 ; about 1.5 uA, a sixtieth of iref
-xmpocl_cascode pocl nsink pocl_feed vss sg13_lv_nmos w=20u l=2u ng=1 ; from nsink, so the units do not follow the supply
+xmpocl_feed pocl iref vss vss sg13_lv_nmos w=1.6u l=8u ng=1 ; about 1.5 uA, a sixtieth of iref; long, so the units follow the supply little
 xmpocl_diode_1 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; six offset-loop units of about 280 nA
 xmpocl_diode_2 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 xmpocl_diode_3 pocl pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1

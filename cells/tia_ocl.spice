@@ -102,8 +102,8 @@ xrbleedb_4 bleedb_3 vss vss rppd w=1u l=25u
 xmlevel_feed nlevel pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; one unit
 xmlevel_diode nlevel nlevel vss vss sg13_lv_nmos w=1u l=10u ng=1
 xmvon_feed von pocl vdd vdd sg13_lv_pmos w=4u l=10u ng=1 ; two units
-xmvon_upper von von von_mid vss sg13_lv_nmos w=1u l=10u ng=1 ; two VGS, about 0.8 V
-xmvon_lower von_mid von_mid vss vss sg13_lv_nmos w=1u l=10u ng=1
+xmvon_upper von von von_mid vss sg13_lv_nmos w=2u l=10u ng=1 ; two VGS, about 0.8 V
+xmvon_lower von_mid von_mid vss vss sg13_lv_nmos w=2u l=10u ng=1
 xmvon_decap_1 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1 ; corner near 100 kHz, since the units' VSG still follows the supply by a few mV/V
 xmvon_decap_2 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1
 xmvon_decap_3 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1

@@ -28,6 +28,33 @@ GRID = 0.005
 TRACK_PITCH = 0.55
 DEVICE_GAP = 0.42
 STRING_GAP = 0.9   # rppd strings of unequal length: SalBlock, pSD and EXTBlock clear
+RPPD_END = 0.61    # an rppd's pSD and EXTBlock past its body, at each end
+HEAD_FLOOR = 1.0   # gate heads of narrower devices stand at least this high, so a track fits under them
+
+
+class NoRoom(RuntimeError):
+    """pack() found no track under a net's limit."""
+
+    def __init__(self, message, limit):
+        super().__init__(message)
+        self.limit = limit
+
+
+class NoTrack(RuntimeError):
+    """A row's tracks can't take all its nets: row names the row, and height the head floor that its
+    source and drain tracks had, or gates the gate tracks that it needs."""
+
+    def __init__(self, row, message, height=None, gates=None):
+        super().__init__(f"{row}: {message}")
+        self.row, self.height, self.gates = row, height, gates
+
+
+class NoTracks(RuntimeError):
+    """Every row that failed in one pass, so that one new attempt mends them all."""
+
+    def __init__(self, rows):
+        super().__init__("; ".join(str(row) for row in rows))
+        self.rows = rows
 
 
 # DRAWING
@@ -138,13 +165,25 @@ def pack(requests, slots_from, pitch):
         while True:
             y = slots_from + slot * pitch
             if limit is not None and y > limit + 1e-6:
-                raise RuntimeError(f"net {net} finds no track below {limit:.2f}")
+                raise NoRoom(f"net {net} finds no track below {limit:.2f}", limit)
             if all(not (x0 < b1 + 0.6 and b0 < x1 + 0.6) for s, b0, b1 in taken if s == slot):
                 break
             slot += 1
         taken.append((slot, x0, x1))
         placed[net] = y
     return placed
+
+
+def pack_gates(spans):
+    """Lowest gate slot for each net whose span (x0, x1) clears the others on it; widest spans first."""
+    slots, taken = {}, []
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0] - item[1][1], item[1][0], item[0])):
+        slot = 0
+        while any(s == slot and x0 < b1 + 1.2 and b0 < x1 + 1.2 for s, b0, b1 in taken):
+            slot += 1
+        taken.append((slot, x0, x1))
+        slots[net] = slot
+    return slots
 
 
 # MOS ROWS
@@ -156,30 +195,56 @@ def slot_lengths(devices):
             lengths.append(None)
         elif item is None:
             side = devices[index + 1:] if opening else reversed(devices[:index])
-            lengths.append(next(microns(d.l) for d in side if isinstance(d, Device)))
+            lengths.append(next(microns(d.l) for d in side if isinstance(d, Device) and d.model != "rppd"))
             opening = not opening
         else:
             lengths.append(microns(item.l))
     return lengths
 
 
+def is_resistor(item):
+    return isinstance(item, Device) and item.model == "rppd"
+
+
+def slot_widths(devices):
+    """Width of every slot: a gap, a MOS finger with its source and drain, or an rppd on its side."""
+    widths = []
+    for item, length in zip(devices, slot_lengths(devices)):
+        if length is None:
+            widths.append(1.0)
+        elif is_resistor(item):
+            widths.append(length + 2 * RPPD_END)
+        else:
+            widths.append(length + 0.68)
+    return widths
+
+
 def row_width(devices, gap=DEVICE_GAP):
-    widths = [1.0 if length is None else length + 0.68 for length in slot_lengths(devices)]
+    widths = slot_widths(devices)
     return sum(widths) + gap * (len(widths) - 1)
 
 
 class MosRow:
-    """Single-finger devices side by side, with Metal2 tracks across the bodies and above the gates."""
+    """Single-finger devices side by side, with Metal2 tracks across the bodies and above the gates.
 
-    def __init__(self, canvas, name, devices, x_center, y, power, gap=DEVICE_GAP, mirrored=False):
+    An rppd in an nMOS row lies on its side, its width across the row, so that its two ends stand
+    as strips like a MOS source and drain. Gate heads stand at least floor over the bodies: a row of
+    narrow devices raises it to fit more tracks under the heads."""
+
+    def __init__(self, canvas, name, devices, x_center, y, power, gap=DEVICE_GAP, mirrored=False, floor=HEAD_FLOOR,
+                 gate_slots=None):
         self.canvas, self.name, self.y = canvas, name, y
         self.mirrored = mirrored
-        self.kind = "p" if "pmos" in next(d for d in devices if d is not None and d != "gap").model else "n"
+        self.floor = floor
+        mos = [d for d in devices if isinstance(d, Device) and not is_resistor(d)]
+        self.kind = "p" if "pmos" in mos[0].model else "n"
+        if self.kind == "p" and any(is_resistor(d) for d in devices):
+            raise ValueError(f"{name}: an rppd in an NWell row would take vdd for its bulk")
         self.power = power
         self.slots = []
         lengths = slot_lengths(devices)
-        widths = [1.0 if length is None else length + 0.68 for length in lengths]
-        self.dummy_w = min(microns(d.w) for d in devices if isinstance(d, Device))
+        widths = slot_widths(devices)
+        self.dummy_w = min(microns(d.w) for d in mos)
         # A body too narrow for two tracks leaves no room for a rail track across the row, so the
         # rail's strips drop to the tap on Metal1 instead.
         self.narrow = self.dummy_w < 0.4 + TRACK_PITCH + 0.5
@@ -192,9 +257,14 @@ class MosRow:
             x += width + gap
         self.draw_devices()
         self.draw_tap()
+        # Gate tracks of a mirrored row take a slot each; the others share slots where their spans
+        # leave room, and the slots counted here from the pins alone may grow once verticals are known.
         gate_nets = {net for net, _, _, kind in self.pins if kind == "gate"}
+        if gate_slots is None:
+            gate_slots = len(gate_nets) if mirrored else len(set(pack_gates(self.gate_spans({})).values()))
+        self.gate_slots = max(gate_slots, 1)
         self.gate_base = self.y + self.top_of_bodies + 1.0
-        self.top_y = self.gate_base + TRACK_PITCH * max(len(gate_nets) - 1, 0) + 0.15
+        self.top_y = self.gate_base + TRACK_PITCH * (self.gate_slots - 1) + 0.15
 
     def device_params(self, device, length):
         model = "sg13_lv_pmos" if self.kind == "p" else "sg13_lv_nmos"
@@ -208,6 +278,9 @@ class MosRow:
         self.pins = []  # (net, x, y_top_of_body, kind) for every strip and gate
         self.top_of_bodies = 0
         for device, x, length in self.slots:
+            if is_resistor(device):
+                self.draw_resistor(device, x)
+                continue
             model, w, l = self.device_params(device, length)
             cell = canvas.pcell("pmos" if "pmos" in model else "nmos", model=model, w=w, l=l, ng=1)
             canvas.place(cell, x, self.y)
@@ -220,11 +293,12 @@ class MosRow:
                 drain, gate_net, source = rail, rail, rail
             else:
                 drain, gate_net, source = device.nets[0], device.nets[1], device.nets[2]
-            top = self.y + width
+            top = self.y + max(width, self.floor)
+            self.top_of_bodies = max(self.top_of_bodies, top - self.y)
             diode = gate_net == drain
             contact = max(gate, left + 0.46) if diode else gate
-            # gate contact
-            canvas.box("GatPoly", x + 0.34, top, x + 0.34 + length, top + 0.3)
+            # gate contact, raised on a stem over a finger narrower than the floor
+            canvas.box("GatPoly", x + 0.34, self.y + width, x + 0.34 + length, top + 0.3)
             canvas.box("GatPoly", min(contact - 0.15, x + 0.34), top + 0.25, max(contact + 0.15, x + 0.34 + length), top + 0.55)
             canvas.via("Cont", contact, top + 0.40)
             canvas.box("Metal1", contact - 0.18, top + 0.22, contact + 0.18, top + 0.58, gate_net)
@@ -236,12 +310,22 @@ class MosRow:
                 if self.narrow and net == rail:
                     canvas.box("Metal1", strip - 0.08, self.y - 1.0, strip + 0.08, self.y + 0.1, net)
                 else:
-                    self.pins.append((net, strip, width, "sd"))
+                    self.pins.append((net, strip, top - self.y, "sd"))
+                # strips rise to a raised head, so that tracks over them reach the device
+                canvas.box("Metal1", strip - 0.08, self.y, strip + 0.08, top, net)
             if device is None:
                 continue
-            self.pins.append((gate_net, contact, width, "gate"))
-            for net, strip in ((source, left), (drain, right)):
-                canvas.box("Metal1", strip - 0.08, self.y, strip + 0.08, top, net)
+            self.pins.append((gate_net, contact, top - self.y, "gate"))
+
+    def draw_resistor(self, device, x):
+        """An rppd on its side from x, its first net on the left end and its second on the right."""
+        canvas = self.canvas
+        width, length = microns(device.w), microns(device.l)
+        right = x + RPPD_END + length
+        canvas.place(canvas.pcell("rppd", w=device.w, l=device.l, b="0"), right, self.y, rotation=90)
+        self.top_of_bodies = max(self.top_of_bodies, width)
+        for net, strip in ((device.nets[0], x + RPPD_END - 0.28), (device.nets[1], right + 0.28)):
+            self.pins.append((net, strip, width, "sd"))
 
     def assign_tracks(self, reach=None):
         """Pack the nets onto tracks; reach names the x that each net's wire must also cover."""
@@ -266,21 +350,42 @@ class MosRow:
             names = mirror_order([net for (net, kind) in spans if kind == "sd"])
             placed = {net: self.y + 0.4 + slot * TRACK_PITCH for slot, net in enumerate(names)}
         else:
-            placed = pack(requests, self.y + 0.4, TRACK_PITCH)
+            try:
+                placed = pack(requests, self.y + 0.4, TRACK_PITCH)
+            except NoRoom as error:
+                # the head floor that would let every net keep the track it takes without limits
+                free = pack([(net, x0, x1, None) for net, x0, x1, _ in requests], self.y + 0.4, TRACK_PITCH)
+                height = max(free[net] - self.y + 0.5 for net, _, _, limit in requests
+                             if limit is not None and free[net] > limit + 1e-6)
+                raise NoTrack(self.name, str(error), max(height, error.limit - self.y + 0.5 + TRACK_PITCH)) from None
         for net, y in placed.items():
             if net not in reserved and y > self.y + spans[(net, "sd")][2] - 0.5 + 1e-6:
-                raise RuntimeError(f"{self.name}: net {net} finds no track inside its devices")
+                raise NoTrack(self.name, f"net {net} finds no track inside its devices",
+                              spans[(net, "sd")][2] + TRACK_PITCH)
             x0, x1 = spans[(net, "sd")][:2]
             self.sd[net] = Track(net, y, x0 - 0.3, x1 + 0.3)
             if net in reserved:
                 self.sd[net] = Track(net, y, self.x0, self.x1)
-        gates = sorted((x0, net) for (net, kind), (x0, x1, limit) in spans.items() if kind == "gate")
+        gate_spans = {net: (x0, x1) for (net, kind), (x0, x1, limit) in spans.items() if kind == "gate"}
         if self.mirrored:
-            gates = [(None, net) for net in mirror_order([net for _, net in gates])]
-        for slot, (_, net) in enumerate(gates):
-            x0, x1 = spans[(net, "gate")][:2]
+            slots = {net: slot for slot, net in enumerate(mirror_order(sorted(gate_spans)))}
+        else:
+            slots = pack_gates(gate_spans)
+        needed = max(slots.values(), default=0) + 1
+        if needed > self.gate_slots:
+            raise NoTrack(self.name, f"its gates need {needed} tracks", gates=needed)
+        for net, slot in slots.items():
+            x0, x1 = gate_spans[net]
             self.gate[net] = Track(net, self.gate_base + slot * TRACK_PITCH, x0 - 0.3, x1 + 0.3)
         self.draw_tracks()
+
+    def gate_spans(self, reach):
+        spans = {}
+        for net, x, _, kind in self.pins:
+            if kind == "gate":
+                x0, x1 = spans.get(net, (x, x))
+                spans[net] = (min([x0, x] + reach.get(net, [])), max([x1, x] + reach.get(net, [])))
+        return spans
 
     def draw_tracks(self):
         canvas = self.canvas

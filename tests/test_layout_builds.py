@@ -61,7 +61,30 @@ def test_loop_devices_without_a_place_by_name_are_still_drawn(tmp_path):
              "xmspare_p spare ocl_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
              "xrspare spare vss vss rppd w=2u l=10u\n")
     ocl.write_text(ocl.read_text().replace(".ends tia_ocl", extra + ".ends tia_ocl"))
-    # the loop's extra rows already hold the monitor copies and their cascodes, so each spare MOS
-    # joins its row's array without new dummies
+    # each spare MOS joins the array of a loop row of its kind, inside that array's dummies, so it
+    # brings no new dummies
     transistors, resistors = build_and_count(cells, tmp_path / "extra.gds", tmp_path)
     assert (transistors, resistors) == (reference[0] + 2, reference[1] + 1)
+
+
+AREA_LIMIT_UM2 = 54335  # the bounding box before the offset loop's redesign, which the loop may not grow
+
+BOUNDING_BOX = """
+import sys
+import pya
+layout = pya.Layout()
+layout.read(sys.argv[1])
+box = layout.top_cell().dbbox()
+print(box.width() * box.height())
+"""
+
+
+def test_layout_stays_within_its_area(tmp_path):
+    gds = tmp_path / "tia.gds"
+    env = dict(os.environ, TMPDIR=str(tmp_path))
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    subprocess.run([python, "layout/tia_layout.py", "--cells", "cells", "--out", str(gds)], cwd=ROOT, env=env,
+                   check=True, capture_output=True, timeout=BUILD_TIMEOUT_S)
+    area = subprocess.run([python, "-c", BOUNDING_BOX, str(gds)], env=env, check=True, capture_output=True,
+                          text=True, timeout=BUILD_TIMEOUT_S)
+    assert float(area.stdout) <= AREA_LIMIT_UM2
