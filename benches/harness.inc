@@ -12,9 +12,9 @@ rmon imon_load 0 10k
 * OFFSET-LOOP STATE
 * The integrator's gain leaves the DC solution without a start, and ngspice's
 * transient fallback stops short of the true point, so every operating point
-* starts near it. The 1 Tohm shunts keep the nodes that source stepping
-* switches off from going singular, and carry 1 pA at most.
-.option rshunt=1e12
+* starts near it. The 300 Gohm shunts keep the nodes that source stepping
+* switches off from going singular, and carry 4 pA at most.
+.option rshunt=3e11
 .nodeset v(xdut.xocl.ia)=0.45 v(xdut.xocl.ib)=0.45 v(xdut.xocl.pa)=0.45 v(xdut.xocl.pb)=0.45
 + v(xdut.xocl.ga)=0.3 v(xdut.xocl.gb)=0.3 v(xdut.xocl.gta)=0.3 v(xdut.xocl.gtb)=0.3
 

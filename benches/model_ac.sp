@@ -1,5 +1,4 @@
 * differential transimpedance and bandwidth of the device in dut.inc
-.include dut.inc
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -7,6 +6,8 @@ xdut vdd 0 iref ina inb outa outb outa outb vdd dut
 iin inb ina dc 0 ac 1
 isingle 0 ina dc 0 ac 0
 .include benches/harness.inc
+* after the harness, so that the device's own options win
+.include dut.inc
 
 .control
 op

@@ -1,5 +1,4 @@
 * eye with PRBS7 at 2 Gb/s and input noise, device in dut.inc
-.include dut.inc
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -8,6 +7,8 @@ xdut vdd 0 iref ina inb outa outb outa outb vdd dut
 .include noise_sources.inc
 iin inb ina dc 0 ac 1
 .include benches/harness.inc
+* after the harness, so that the device's own options win
+.include dut.inc
 
 .option method=gear
 

@@ -1,5 +1,4 @@
 * differential and common-mode loop gain of the device in dut.inc
-.include dut.inc
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -14,5 +13,7 @@ iloopa 0 fba dc 0 ac 0
 iloopb 0 fbb dc 0 ac 0
 
 .include benches/harness.inc
+* after the harness, so that the device's own options win
+.include dut.inc
 .include benches/tian.ctl
 .end

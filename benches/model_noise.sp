@@ -1,11 +1,12 @@
 * input-referred current noise of the device in dut.inc
-.include dut.inc
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 xdut vdd 0 iref ina inb outa outb outa outb vdd dut
 iin inb ina dc 0 ac 1
 .include benches/harness.inc
+* after the harness, so that the device's own options win
+.include dut.inc
 
 .ac dec 10 1meg 1meg
 .noise v(outa,outb) iin dec 100 10meg 1g 1

@@ -8,8 +8,8 @@ vimon imon 0 0
 
 * OPERATING POINT
 * The trim sweep starts with ia at 0 V, where the DC solution fails at ss_cold and falls back to a
-* transient one unless the switched-off nodes of source stepping have 1 Tohm shunts, as in
-* benches/harness.inc.
+* transient one unless the switched-off nodes of source stepping have 1 Tohm shunts. They carry
+* 1 pA at most.
 .option rshunt=1e12
 
 * SENSE DRIVE
@@ -29,7 +29,9 @@ vib ib_drive 0 dc 0 ac 0 180
 
 .control
 * IDLE LEVEL
+* Every node's level is printed, for the .nodeset of the closed loop in model/bench.py.
 op
+print all
 let vi_idle_v = (v(ia) + v(ib)) / 2
 let itrim_idle_ua = -1e6 * (i(vina) + i(vinb)) / 2
 let idd_block_ma = -1e3 * i(vblock)

@@ -1,7 +1,7 @@
 .subckt tia_ocl vdd vss outa outb ina inb ocl_en imon pocl
 
 * SENSE LOW-PASS
-* The pair's gate alone loads each string, which puts the sense pole near 15 MHz.
+* The pair's gate alone loads each string, so the sense pole sits far above the loop.
 xrsa_1 outa rsa_1 vss rppd w=1u l=24u ; 50 kohm in eight pieces, so the sense path loads the output by little
 xrsa_2 rsa_1 rsa_2 vss rppd w=1u l=24u
 xrsa_3 rsa_2 rsa_3 vss rppd w=1u l=24u
@@ -113,7 +113,7 @@ xmpcas_diode pcas pcas vdd vdd sg13_lv_pmos w=1u l=28u ng=1 ; a VSG of about 0.7
 xmpcas_decap vdd pcas vdd vdd sg13_lv_pmos w=10u l=5u ng=1
 
 * GATE LOW-PASS
-* Each trim gate sits behind a low-pass near 8 MHz, so that the feed's noise and the supply's
+* Each trim gate sits behind a low-pass of a few MHz, so that the feed's noise and the supply's
 * capacitive path stay out of the band.
 xrgatea ga gta vss rppd w=1u l=30u ; about 7.8 kohm
 xmgate_cap_a_1 vss gta vss vss sg13_lv_nmos w=10u l=8u ng=1 ; long, so it stays inverted down to the idle gate

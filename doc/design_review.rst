@@ -483,3 +483,122 @@ requirement was eased.
      - partly: the sense pole is near 3 MHz and the lower corner 28 to
        91 kHz; Zt(1 MHz) moves 0.02 to 0.11 dB with light, and ff_cold
        misses (ocl_light pending); peaking at most 0.47 dB
+
+Findings OL-1 to OL-8 are on the offset loop as built at commit 2f1b508,
+and R5-1 to R5-5 on revision 5 of the plan, which sets the trim path's
+supply and noise budgets. The status column quotes ``signoff sim`` on the
+schematic at commit a6f5bc8 at the five corners, and the sign-off run named
+in the README for the rows on the extracted tia.
+
+.. list-table:: Findings on the offset loop
+   :header-rows: 1
+   :widths: 6 8 30 26 20 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - OL-1
+     - blocker
+     - With 500 µA on ina the differential output per volt of supply read
+       -8.4 dB at 1 MHz, and psrr_dm under mismatch -19 dB. The trim gates
+       were diode nodes fed from a pMOS copy referred to vdd.
+     - Converter cascoded from von, pMOS copy cascoded from pcas, a gate
+       low-pass, switch gates on von, pocl decoupled.
+     - psrr_dm under mismatch; the psrr_light row at every corner.
+     - psrr_dm met again (-40.3 dB or better at 100 MHz); psrr_light open
+       at -17.8 to -24.2 dB with 1 mA at 1 MHz, its first attempt (the lit
+       sink's output resistance against the input common mode's 0.1 V/V
+       sets about -29 dB, design notes)
+   * - OL-2
+     - major
+     - With light the loop added 3.4 to 3.8 times the shot noise of the
+       light that it cancels.
+     - A gate low-pass (3.2 to 3.7 MHz at 1 mA) and 80 mV of degeneration.
+     - The ocl_noise row at every corner.
+     - met: 0.12 to 0.25 of 2qI_avg
+   * - OL-3
+     - major
+     - The sense pole read 3.1 MHz, and Zt at 1 MHz moved 0.11 dB with
+       light.
+     - MOS capacitor removed; a smaller pair, whose own lag near 1 MHz
+       was the larger part; an integrator zero set against the sink's
+       load on the input.
+     - ocl_light and ocl_peaking at every corner; the sense pole from the
+       model's block bench.
+     - met on the schematic: 0.018 to 0.042 dB, peaking 0.12 dB at most
+   * - OL-4
+     - major
+     - The integrator's pull-downs took the headroom row from 51 to 7 mV at
+       ff_hot; at 1 mA the pair and imon's output ran out of room.
+     - Converter and copy mirrors sized for 1.08 V, the pocl feed long
+       rather than cascoded, von lowered.
+     - headroom and ocl_headroom at every corner; the bleed_replica fault.
+     - headroom met (52.6 mV at least); ocl_headroom open at 1 mA
+       (imon's output at 1.08 V and the monitor copies), second attempt
+   * - OL-5
+     - medium
+     - At ss_cold both trim currents stayed off for 120 to 155 µs after the
+       ramp.
+     - A start-up aid of one pocl unit into each integrator node while its
+       converter is off.
+     - ocl_startup with ramps of 1 µs and 100 µs at every corner.
+     - met: within 1.3% of idle at 100 µs
+   * - OL-6
+     - medium
+     - The loop bench's DC solution fell back to ngspice's transient point,
+       which is not the equilibrium.
+     - .nodeset on the loop's nodes and 1 TΩ shunts in the bench harness.
+     - A sign-off run with no operating-point fallback note.
+     - open: 10 of 160 psrr mismatch samples away from tt still fall back
+   * - OL-7
+     - low
+     - Current drawn out of an input is balanced by the other side's sink,
+       but M1 leaves saturation beyond about 100 µA.
+     - The served connection and this limit in the datasheet.
+     - Datasheet.
+     - stated in the datasheet
+   * - OL-8
+     - low
+     - Ten times imon read 9 to 16% off.
+     - Copies degenerated like the trim fingers, level diodes and output
+       mirrors resized.
+     - ocl_monitor at every corner.
+     - open after the third attempt: 12.9 and 17.0% low at 1 mA at 1.08 V,
+       where 1 V on 10 kΩ leaves the output no room, and 11.2% high at
+       25 µA at ff_cold
+   * - R5-1
+     - major
+     - Degenerating the sink alone cannot meet the noise budget, since the
+       gate feed's noise reaches the input times 400.
+     - A low-pass on each trim gate.
+     - ocl_noise at every corner.
+     - met, as OL-2
+   * - R5-2
+     - major
+     - Every pole inside the loop lifts Zt at 1 MHz.
+     - The integrator zero balances the poles and the sink's load.
+     - ocl_light, ocl_peaking and ocl_settle at every corner.
+     - met on the schematic; settling 15 to 50 µs
+   * - R5-3
+     - medium
+     - The integrator's capacitor on the trim gate breaks the levels rule.
+     - C_i stays at the integrator nodes; the gate has its own low-pass.
+     - headroom at ff_hot.
+     - met: 53.4 mV at ff_hot
+   * - R5-4
+     - major
+     - Power-down does not hold the loop's state as planned.
+     - Converters and bleeds switched out, switches in series with the
+       pair's drains.
+     - The power-down and wake rows.
+     - open: covered with power-down, not built yet; von gates every
+       switch of the trim path, so pulling it low opens them
+   * - R5-5
+     - medium
+     - 5% per volt of trim current leaves nothing for other supply paths.
+     - 3% per volt.
+     - psrr_light at every corner.
+     - open, as OL-1

@@ -16,11 +16,13 @@ import params  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+NODE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CHECK_LOW, CHECK_HIGH = 1e6, 10e9
 LOOP_LOW, LOOP_HIGH = 100.0, 1e6  # the offset loop's own band, a decade around its corners
 EYE_STEP = 10e-12
 EYE_DURATION = 73.5e-9
 EYE_SEED = 7
+START_SHUNTS = (1e12, 1e11, 3e10, 1e10)  # node shunts tried in turn for the schematic's operating point
 IREF = 100e-6
 
 
@@ -28,9 +30,14 @@ class BenchError(Exception):
     pass
 
 
-def run(folder, deck, values=None, fixture=None, dut=None):
+class FallbackError(BenchError):
+    pass
+
+
+def run(folder, deck, values=None, fixture=None, dut=None, fallback=False):
     """Runs one deck from benches/ in its own folder, with the corner's header and netlist, and
-    returns the figures that it printed."""
+    returns the figures that it printed, with transient_op 1 where an operating point fell back to
+    a transient one, which fails the run unless fallback is allowed."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, "benches", deck)) as handle:
         title, body = handle.read().split("\n", 1)
@@ -52,7 +59,13 @@ def run(folder, deck, values=None, fixture=None, dut=None):
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{folder}: ngspice failed ({result.returncode}): {(errors or [''])[0][:200]}")
-    figures = {}
+
+    # ngspice's transient fallback stops short of the offset loop's true point
+    fell_back = re.search(r"transient op started", log, re.IGNORECASE) is not None
+    if fell_back and not fallback:
+        raise FallbackError(f"{folder}: an operating point fell back to a transient one")
+
+    figures = {"transient_op": float(fell_back)}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
@@ -71,6 +84,55 @@ def need(figures, name, folder):
 def dut_of(cell, extra=""):
     return (f"{extra}.subckt dut vdd vss iref ina inb outa outb fba fbb ocl_en\n"
             f"x1 vdd vss iref ina inb outa outb fba fbb ocl_en imon {cell}\nvimon imon vss 0\n.ends dut\n")
+
+
+def idle_nodes(folder):
+    """Node levels that a deck's operating point printed (print all), the first print of each."""
+    found = {}
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            match = NODE.match(line)
+            if match:
+                found.setdefault(match.group(1), float(match.group(2)))
+    return found
+
+
+def loop_start(idle, shunt, path=os.path.join(ROOT, "benches", "harness.inc")):
+    """Node shunts and .nodeset at the block deck's idle levels on the offset loop's nodes that the
+    harness starts from, for the cell inside dut (xdut.x1), which the harness's own names do not
+    reach."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    cards, inside = [], False
+    for line in lines:
+        inside = line.lower().startswith(".nodeset") or (inside and line.startswith("+"))
+        if inside:
+            cards.append(line)
+    names = re.findall(r"v\(xdut\.xocl\.(\w+)\)", " ".join(cards))
+    if not names:
+        raise BenchError(f"{path}: no .nodeset on the offset loop's nodes")
+
+    # the block's pins (ia, ib) keep the deck's names
+    settings = []
+    for name in names:
+        level = idle.get(f"xblock.xocl.{name}", idle.get(name))
+        if level is None:
+            raise BenchError(f"the offset loop's block deck printed no idle level of {name}")
+        settings.append(f"v(xdut.x1.xocl.{name})={level:.6g}")
+    return f".option rshunt={shunt:.3g}\n.nodeset " + " ".join(settings) + "\n"
+
+
+def run_started(folder, deck, dut, idle):
+    """run() on a schematic dut from the offset loop's idle levels. Whether the DC solution converges
+    at a given node shunt came down to numerical luck (ss_cold and ss_hot each failed at one shunt
+    and met at another, 10 pA or less a node), so the shunts are tried in turn and the first run
+    whose operating points are all true ones counts. Their figures differed by 0.04% or less."""
+    for shunt in START_SHUNTS:
+        try:
+            return run(folder, deck, dut=dut + loop_start(idle, shunt))
+        except FallbackError as error:
+            failure = error
+    raise failure
 
 
 def open_ocl(netlist, path):
@@ -109,28 +171,30 @@ def blocks(work, fixture, levels):
     return out
 
 
-RESPONSES = ("input_from_in", "input_from_x1", "gain_from_x1", "gain_from_x2", "follower_from_x2",
-             "follower_from_out", "feedback_from_fb", "feedback_from_in")
-OCL_RESPONSES = ("ocl_from_out", "ocl_from_i", "ocl_from_cm", "ocl_trim_250", "ocl_trim_1000")
+RESPONSES = dict.fromkeys(("input_from_in", "input_from_x1", "gain_from_x1", "gain_from_x2", "follower_from_x2",
+                           "follower_from_out", "feedback_from_fb", "feedback_from_in"), 2)
+OCL_RESPONSES = {"ocl_from_out": 3, "ocl_from_i": 2, "ocl_from_cm": 2, "ocl_trim_250": 2, "ocl_trim_1000": 2}
 
 
 def responses(work, names=RESPONSES):
-    """The two complex vectors that each block deck writes, by file name."""
+    """The complex vectors that each block deck writes, by file name and count."""
     found = {}
-    for name in names:
-        frequency, found[name] = extract.load_complex(os.path.join(work, name.split("_")[0], f"{name}.txt"), 2)
+    for name, count in names.items():
+        frequency, found[name] = extract.load_complex(os.path.join(work, name.split("_")[0], f"{name}.txt"), count)
     return frequency, found
 
 
 def offset_loop(work, fixture, levels):
-    """The offset loop's block deck, its loop-band responses, the input node's and the trim sweep."""
+    """The offset loop's block deck, its loop-band responses, the input node's, the trim sweep and the
+    idle levels of its nodes."""
     folder = os.path.join(work, "ocl")
     figures = run(folder, "model_ocl.sp", levels, fixture=fixture)
     frequency, loop = responses(work, OCL_RESPONSES)
     input_frequency, (input_a, input_b) = extract.load_complex(os.path.join(folder, "ocl_from_in.txt"), 2)
     level, (trim, trim_raised) = extract.load_real_columns(os.path.join(folder, "ocl_trim.txt"), 2)
     return {"figures": figures, "frequency": frequency, "loop": loop, "input_frequency": input_frequency,
-            "input": {"ocl_from_in": (input_a, input_b)}, "level": level, "trim": trim, "trim_raised": trim_raised}
+            "input": {"ocl_from_in": (input_a, input_b)}, "level": level, "trim": trim, "trim_raised": trim_raised,
+            "idle": idle_nodes(folder)}
 
 
 def parameters(figures, levels, frequency, data, noise_frequency, noise_density, loop):
@@ -152,8 +216,9 @@ def parameters(figures, levels, frequency, data, noise_frequency, noise_density,
     second = extract.gain_stage(frequency, data["gain_from_x1"][0], data["gain_from_x2"][0], y_follower)
     second.update(vx1=vx1, vx2=vx2)
     sense, node, common = loop["loop"]["ocl_from_out"], loop["loop"]["ocl_from_i"], loop["loop"]["ocl_from_cm"]
-    fourth = extract.offset_loop(loop["frequency"], sense[0], sense[1], node[0], common[0],
-                                 loop["loop"]["ocl_trim_250"][1], loop["input_frequency"],
+    at_250, at_1000 = loop["loop"]["ocl_trim_250"], loop["loop"]["ocl_trim_1000"]
+    fourth = extract.offset_loop(loop["frequency"], sense[0], sense[1], sense[2], node[0], node[1], common[0],
+                                 at_250[1], at_250[0], at_1000[0], loop["input_frequency"],
                                  loop["input"]["ocl_from_in"][0], loop["level"], loop["trim"], loop["trim_raised"],
                                  need(loop["figures"], "vi_idle_v", "ocl"), levels["vin_dc"])
     for block, values in (("input", first), ("gain", second), ("follower", third), ("feedback", network),
@@ -206,7 +271,7 @@ def main():
     open_ocl(os.environ["SIGNOFF_NETLIST"], os.path.join(work, "ocl_open.inc"))
     loop = offset_loop(os.path.join(work, "blocks"), transistor_fixture + [os.path.join(work, "ocl_open.inc")], levels)
     schematic = dut_of("tia_wired", f".include {os.path.join(ROOT, 'benches', 'wire_loads.inc')}\n")
-    noise = run(os.path.join(work, "noise_schematic"), "model_noise.sp", dut=schematic)
+    noise = run_started(os.path.join(work, "noise_schematic"), "model_noise.sp", schematic, loop["idle"])
     noise_frequency, noise_density = extract.load_real(os.path.join(work, "noise_schematic", "noise_density.txt"))
 
     # PARAMETERS
@@ -230,13 +295,15 @@ def main():
     # (tia_wired), the circuit that its blocks were taken from. The extracted tia is printed beside.
     model_dut = dut_of("tia_model", "".join(f".include {path}\n" for path in model_files(work)))
     ac_model = run(os.path.join(work, "ac_model"), "model_ac.sp", dut=model_dut)
-    ac_schematic = run(os.path.join(work, "ac_schematic"), "model_ac.sp", dut=schematic)
-    ac_extracted = run(os.path.join(work, "ac_extracted"), "model_ac.sp", dut=dut_of("tia"))
+    ac_schematic = run_started(os.path.join(work, "ac_schematic"), "model_ac.sp", schematic, loop["idle"])
+    # The extracted tia is for information only. Its operating point fell back to a transient one at
+    # ss_cold with or without a start on its xocl_ nets, so the fallback is allowed here and printed.
+    ac_extracted = run(os.path.join(work, "ac_extracted"), "model_ac.sp", dut=dut_of("tia"), fallback=True)
     loop_model = run(os.path.join(work, "loop_model"), "model_loop.sp", dut=model_dut)
-    loop_schematic = run(os.path.join(work, "loop_schematic"), "model_loop.sp", dut=schematic)
+    loop_schematic = run_started(os.path.join(work, "loop_schematic"), "model_loop.sp", schematic, loop["idle"])
     noise_model = run(os.path.join(work, "noise_model"), "model_noise.sp", dut=model_dut)
     low_model = run(os.path.join(work, "low_model"), "model_low.sp", dut=model_dut)
-    low_schematic = run(os.path.join(work, "low_schematic"), "model_low.sp", dut=schematic)
+    low_schematic = run_started(os.path.join(work, "low_schematic"), "model_low.sp", schematic, loop["idle"])
 
     # EYE
     eye_folder = os.path.join(work, "eye_model")
@@ -255,6 +322,7 @@ def main():
         "bw_error_pct": abs(bw_model / bw_schematic - 1) * 100,
         "bw_error_extracted_pct": abs(bw_model / bw_extracted - 1) * 100,
         "bw_ghz": bw_model, "bw_schematic_ghz": bw_schematic, "bw_extracted_ghz": bw_extracted,
+        "extracted_transient_op": ac_extracted["transient_op"],
         "zt_dbohm": need(ac_model, "zt_dbohm", "ac_model"),
         "zt_schematic_dbohm": need(ac_schematic, "zt_dbohm", "ac_schematic"),
         "zt_extracted_dbohm": need(ac_extracted, "zt_dbohm", "ac_extracted"),
@@ -286,6 +354,11 @@ def main():
     out["gm_i_us"] = 1e6 * p["ocl.gmi"]
     out["c_i_pf"] = 1e12 * p["ocl.ci"]
     out["sense_pole_mhz"] = 1e-6 * p["ocl.fs"]
+    out["pair_zero_mhz"] = 1e-6 / (2 * np.pi * p["ocl.tzs"])
+    out["rz_kohm"] = 1e-3 * p["ocl.rz"]
+    out["integrator_zero_mhz"] = 1e-6 / (2 * np.pi * p["ocl.rz"] * p["ocl.ci"])
+    out["gate_pole_dark_mhz"], out["gate_pole_250_mhz"], out["gate_pole_mhz"] = (1e-6 * p[f"ocl.fg{k}"]
+                                                                                 for k in (0, 2, 4))
     out["trim_idle_ua"] = 1e6 * p["ocl.ti0"]
     out["select_width_mv"] = 1e3 * p["ocl.dsel"]
     out["power_mw"] = p["supply.idd"] * float(os.environ.get("SIGNOFF_VDD", "nan")) * 1e3

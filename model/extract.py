@@ -170,12 +170,17 @@ def band_density(white, rise, low=10e6, high=1e9):
 # OFFSET LOOP
 OCL_LOW = 100.0  # integrator conductances, well under the loop's corners
 OCL_CAP = 10e3  # integrator capacitance
-OCL_SENSE = 1e6  # sense pole, from its phase at the top of the loop's band
-INPUT_LOW = 1e6  # trim sinks' Miller branch, from their input admittance
-INPUT_HIGH = 1e9  # trim sinks' own drain capacitance
-TRIM_KNOTS = (60e-6, 250e-6, 600e-6, 1e-3, 2e-3)  # above the idle current
+OCL_SENSE = 1e6  # sense pole and the pair's zero, from the pair's current at the top of the loop's band
+OCL_GATE = 1e6  # trim pole, at the same frequency
+OCL_SELECT = 100e3  # pull-downs' pole, near the loop's corners
+INPUT_CORNERS = np.logspace(5, 11, 97)  # corners tried for the input load's two branches, 100 kHz to 100 GHz
+INPUT_REFINE = 9  # finer steps across one coarse step, each way
+TRIM_KNOTS = (60e-6, 250e-6, 600e-6, 1e-3)  # above the idle current
+TRIM_TOP = 2e-3  # last knot, unless the trim current saturates under it
+TRIM_TOP_SHARE = 0.9  # of the sweep's highest current, for the last knot where it saturates
 TRIM_RAISE = 10e-3  # ina step of the second trim sweep in benches/model_ocl.sp
 SELECT_LEAST = 1e-3  # narrowest soft minimum of the selector
+RZ_LEAST = 1.0  # a cell without the zero resistor still gives the module a resistor
 
 
 def hermite(v, knots):
@@ -197,20 +202,24 @@ def hermite(v, knots):
 
 
 def trim_knots(level, trim, idle_level):
-    """Knots at the idle level and at each current of TRIM_KNOTS, with the sweep's own slope."""
+    """Knots at the idle level, at each current of TRIM_KNOTS and at TRIM_TOP, with the sweep's own
+    slope. Where the trim current saturates under TRIM_TOP (ff_hot), the last knot goes to a share
+    of the sweep's highest current, still on the rising part."""
     if idle_level <= level[0] or idle_level >= level[-1]:
         raise ExtractError(f"idle level {idle_level:.4g} V outside the trim sweep")
     slope = np.gradient(trim, level)
     rising = level >= idle_level
     top = float(np.interp(idle_level, level, trim))
-    if trim[-1] < TRIM_KNOTS[-1]:
-        raise ExtractError(f"the trim sweep reaches {1e6 * trim[-1]:.4g} uA, short of {1e6 * TRIM_KNOTS[-1]:.4g} uA")
-    end = int(np.argmax(rising & (trim >= TRIM_KNOTS[-1]))) + 1
+    currents = TRIM_KNOTS + (min(TRIM_TOP, TRIM_TOP_SHARE * float(np.max(trim))),)
+    if currents[-1] <= TRIM_KNOTS[-1]:
+        raise ExtractError(f"the trim sweep reaches {1e6 * np.max(trim):.4g} uA, "
+                           f"short of {1e6 * TRIM_KNOTS[-1] / TRIM_TOP_SHARE:.4g} uA")
+    end = int(np.argmax(rising & (trim >= currents[-1]))) + 1
     span = slice(int(np.argmax(rising)), end)
     if np.any(slope[span] <= 0) or top <= 0 or top >= TRIM_KNOTS[0]:
         raise ExtractError("the trim current does not rise from the idle level through the knots")
     knots = [(float(idle_level), top, float(np.interp(idle_level, level, slope)))]
-    for current in TRIM_KNOTS:
+    for current in currents:
         at_level = float(np.interp(current, trim[span], level[span]))
         knots.append((at_level, current, float(np.interp(at_level, level, slope))))
     return knots
@@ -224,23 +233,103 @@ def select_width(apart, share):
     return max(SELECT_LEAST, apart * np.sqrt(1 / (1 - 2 * share) ** 2 - 1))
 
 
-def offset_loop(frequency, sense_a, sense_b, node_diff, node_cm, node_250, input_frequency, input_admittance,
-                level, trim, trim_raised, idle_level, vin):
-    """tia_ocl from its block bench: the sense pair's short-circuit currents per volt on the
-    outputs (differential drive, so the outputs are 2 V apart), the integrator node's admittance
-    under differential and common drive and with ia alone at 250 uA of trim, the admittance at
-    ina, and the trim current against the level of ia with ina at its level and 10 mV above."""
+def sense_path(frequency, pair):
+    """Pole of the sense low-pass and the time constant of the pair's own zero, from the pair's
+    current per volt: pair(f) / pair(0) = (1 - j w tz) / (1 + j f / fs). The pair's gate charge
+    makes the zero, which lags and rises as a right-half-plane zero does (tz > 0)."""
+    ratio = at(frequency, pair, OCL_SENSE) / at(frequency, pair, OCL_LOW)
+    lag = -np.angle(ratio)
+    if not -np.pi / 2 < lag < np.pi:
+        raise ExtractError(f"sense phase of {np.degrees(-lag):.2f} deg at {OCL_SENSE:.3g} Hz")
+
+    # |ratio| cos(pole lag) = cos(zero lag), with the two lags adding up to the whole
+    magnitude = abs(ratio)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        pole_lag = np.arctan((1 - magnitude * np.cos(lag)) / (magnitude * np.sin(lag)))
+    zero_lag = lag - pole_lag
+    if not 0 < pole_lag < np.pi / 2 or abs(zero_lag) >= np.pi / 2:
+        raise ExtractError(f"sense response {magnitude:.4g} at {np.degrees(-lag):.2f} deg at {OCL_SENSE:.3g} Hz: "
+                           "no sense pole")
+    return OCL_SENSE / np.tan(pole_lag), np.tan(zero_lag) / omega(OCL_SENSE)
+
+
+def trim_pole(frequency, trim):
+    """Single pole of the trim current per volt at the integrator node, from its phase: the gate
+    low-pass with the trim diode's impedance behind it, and the converter's mirror."""
+    lag = -np.angle(at(frequency, trim, OCL_GATE) / at(frequency, trim, OCL_LOW))
+    if not 0 < lag < np.pi / 2:
+        raise ExtractError(f"trim phase of {np.degrees(-lag):.2f} deg at {OCL_GATE:.3g} Hz")
+    return OCL_GATE / np.tan(lag)
+
+
+def select_pole(frequency, common):
+    """Single pole of the pull-downs' current per volt of the integrator nodes' common level: the
+    selector, the pull-downs' diode and their gates."""
+    lag = -np.angle(at(frequency, common, OCL_SELECT) / at(frequency, common, OCL_LOW))
+    if not 0 < lag < np.pi / 2:
+        raise ExtractError(f"pull-down phase of {np.degrees(-lag):.2f} deg at {OCL_SELECT:.3g} Hz")
+    return OCL_SELECT / np.tan(lag)
+
+
+def input_load(frequency, admittance, conductance):
+    """The trim side's admittance at the input beyond its output conductance: cd to ground and
+    two series RC branches, fitted over the whole band. The slower is the trim drains' Miller path
+    into their gate low-pass, the faster the monitor's level diodes into the copy cascodes' gates.
+    For each pair of branch corners the amplitudes follow by least squares on the relative error;
+    the pair with the least worst error wins, and a finer grid about it settles the corners."""
+    s = 1j * omega(frequency)
+    target = (admittance - conductance) / admittance
+
+    def fit(slow, fast):
+        basis = np.column_stack([s, s / (1 + s / omega(slow)), s / (1 + s / omega(fast))]) / admittance[:, None]
+        amplitudes, *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
+                                         np.concatenate([target.real, target.imag]), rcond=None)
+        if np.any(amplitudes <= 0):
+            return None
+        return float(np.max(np.abs(basis @ amplitudes - target))), amplitudes
+
+    def search(slow_corners, fast_corners, best):
+        for slow in slow_corners:
+            for fast in fast_corners[fast_corners > slow]:
+                found = fit(slow, fast)
+                if found and (best is None or found[0] < best[0]):
+                    best = (found[0], found[1], slow, fast)
+        return best
+
+    best = search(INPUT_CORNERS, INPUT_CORNERS, None)
+    if best is None:
+        raise ExtractError("input admittance: no fit with two positive branches")
+    step = INPUT_CORNERS[1] / INPUT_CORNERS[0]
+    fine = step ** (np.arange(-INPUT_REFINE, INPUT_REFINE + 1) / INPUT_REFINE)
+    _, (cd, cm, cl), slow, fast = search(best[2] * fine, best[3] * fine, best)
+    return {"cd": cd, "cm": cm, "rm": 1 / (omega(slow) * cm), "cl": cl, "rl": 1 / (omega(fast) * cl)}
+
+
+def offset_loop(frequency, sense_a, sense_b, sense_trim, node_diff, node_trim, node_cm, node_250, trim_250,
+                trim_1000, input_frequency, input_admittance, level, trim, trim_raised, idle_level, vin):
+    """tia_ocl from its block bench with the integrator nodes held: the sense pair's currents
+    into them per volt on the outputs (differential drive, so the outputs are 2 V apart) with the
+    trim current that it makes through the integrator's zero resistor; the integrator node's
+    admittance and trim current per volt under differential drive, the admittance under common
+    drive and with ia alone at 250 uA of trim, the trim current per volt at 250 uA and 1 mA; the
+    admittance at ina; and the trim current against the level of ia with ina at its level and
+    10 mV above."""
     low_diff = at(frequency, node_diff, OCL_LOW)
-    gmi = -at(frequency, (sense_a - sense_b) / 2, OCL_LOW).real
+    pair = -(sense_a - sense_b) / 2
+    gmi = at(frequency, pair, OCL_LOW).real
     if gmi <= 0:
         raise ExtractError(f"integrator transconductance {gmi:.4g} S: the sense pair drives the wrong way")
-    lag = -np.angle(at(frequency, -(sense_a - sense_b) / 2, OCL_SENSE))
-    if not 0 < lag < np.pi / 2:
-        raise ExtractError(f"sense phase of {np.degrees(-lag):.2f} deg at {OCL_SENSE:.3g} Hz")
+    fs, tzs = sense_path(frequency, pair)
     ci = at(frequency, node_diff, OCL_CAP).imag / omega(OCL_CAP)
     gcm = at(frequency, node_cm, OCL_LOW).real - low_diff.real
     if ci <= 0 or gcm <= 0:
         raise ExtractError(f"integrator capacitance {ci:.4g} F, common-mode conductance {gcm:.4g} S")
+
+    # trim per ampere of the pair over trim per volt at ia
+    rz = (at(frequency, sense_trim, OCL_LOW) / (at(frequency, sense_a, OCL_LOW)
+                                                * at(frequency, node_trim, OCL_LOW))).real
+    if rz < 0:
+        raise ExtractError(f"integrator zero resistor of {rz:.4g} ohm")
 
     knots = trim_knots(level, trim, idle_level)
     share = max(0.0, (at(frequency, node_250, OCL_LOW).real - low_diff.real) / gcm)
@@ -249,26 +338,25 @@ def offset_loop(frequency, sense_a, sense_b, node_diff, node_cm, node_250, input
     g_idle = float(np.interp(idle_level, level, output))
     g_full = float(np.interp(knots[4][0], level, output))
     lam = max(0.0, (g_full - g_idle) / (knots[4][1] - knots[0][1]))
+    gdt = max(0.0, g_idle - lam * knots[0][1])
 
-    low, high = at(input_frequency, input_admittance, INPUT_LOW), at(input_frequency, input_admittance, INPUT_HIGH)
-    cd = high.imag / omega(INPUT_HIGH)
-    cm = low.imag / omega(INPUT_LOW) - cd
-    if high.real <= low.real or cm <= 0:
-        raise ExtractError(f"input admittance {low:.4g} S at {INPUT_LOW:.3g} Hz, {high:.4g} S at {INPUT_HIGH:.3g} Hz: "
-                           "no Miller branch")
-    out = {"vin": vin, "vi": idle_level, "gmi": gmi, "fs": OCL_SENSE / np.tan(lag), "ci": ci,
-           "go": max(0.0, low_diff.real), "gcm": gcm, "dsel": width,
-           "lam": lam, "gdt": max(0.0, g_idle - lam * knots[0][1]), "cd": max(0.0, cd), "cm": cm,
-           "rm": 1 / (high.real - low.real)}
+    load = input_load(input_frequency, input_admittance, gdt + lam * knots[0][1])
+    out = {"vin": vin, "vi": idle_level, "gmi": gmi, "fs": fs, "tzs": tzs, "rz": max(rz, RZ_LEAST), "ci": ci,
+           "go": max(0.0, low_diff.real), "gcm": gcm, "dsel": width, "lam": lam, "gdt": gdt,
+           "fcm": select_pole(frequency, node_cm - node_diff),
+           "fg0": trim_pole(frequency, node_trim), "fg2": trim_pole(frequency, trim_250),
+           "fg4": trim_pole(frequency, trim_1000)}
+    out.update(load)
     for number, (v, i, g) in enumerate(knots):
         out.update({f"tv{number}": v, f"ti{number}": i, f"tg{number}": g})
     return out
 
 
-def trim_fit_error(level, trim, knots, top=1.5e-3):
-    """Worst relative error of the table's slope against the sweep's, from the idle level to top."""
+def trim_fit_error(level, trim, knots):
+    """Worst relative error of the table's slope against the sweep's, from the idle level to the last
+    knot."""
     slope = np.gradient(trim, level)
-    inside = (level >= knots[0][0]) & (trim <= top)
+    inside = (level >= knots[0][0]) & (trim <= knots[-1][1])
     fine = 1e-6
     modelled = (hermite(level[inside] + fine, knots) - hermite(level[inside] - fine, knots)) / (2 * fine)
     return float(np.max(np.abs(modelled / slope[inside] - 1)))

@@ -9,17 +9,18 @@ MODULES = {
     "gain": ("tia_gain_va", ("vx1", "vx2", "gm2", "fm2", "r2", "cx2")),
     "follower": ("tia_follower_va", ("vx2", "vout", "gm3", "tau3", "r3", "cout", "cgs3", "cgd3")),
     "feedback": ("tia_feedback_va", ("rf", "cf", "cfb", "cfin")),
-    "ocl": ("tia_ocl_va", ("vin", "vi", "gmi", "fs", "ci", "go", "gcm", "dsel",
+    "ocl": ("tia_ocl_va", ("vin", "vi", "gmi", "fs", "tzs", "rz", "ci", "go", "gcm", "dsel", "fcm",
                            "tv0", "ti0", "tg0", "tv1", "ti1", "tg1", "tv2", "ti2", "tg2",
                            "tv3", "ti3", "tg3", "tv4", "ti4", "tg4", "tv5", "ti5", "tg5",
-                           "lam", "gdt", "cd", "cm", "rm")),
+                           "fg0", "fg2", "fg4", "lam", "gdt", "cd", "cm", "rm", "cl", "rl")),
 }
 KNOTS = 6  # trim table of the offset loop, tv0 (the idle level) upwards
 
-# levels and the feedback's DC current may take any sign; every other parameter is positive, or zero where listed
-LEVELS = {"vin", "vx1", "vx2", "vout", "viref", "ifb", "vi"} | {f"tv{k}" for k in range(KNOTS)}
+# levels, the feedback's DC current and the pair's zero may take any sign; every other parameter is
+# positive, or zero where listed
+LEVELS = {"vin", "vx1", "vx2", "vout", "viref", "ifb", "vi", "tzs"} | {f"tv{k}" for k in range(KNOTS)}
 MAY_BE_ZERO = {"c12", "tau1", "in_white", "in_rise", "tau3", "cgs3", "cgd3", "cfb", "cfin", "cin", "cx1", "cx2", "cout", "cf", "gs",
-               "go", "lam", "gdt", "cd", "cm"}
+               "go", "lam", "gdt", "cd", "cm", "cl"}
 
 
 class ParameterError(Exception):

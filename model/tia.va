@@ -131,20 +131,25 @@ endmodule
 
 // OFFSET LOOP
 // The integrator levels ia and ib are pins, so that a block bench can hold them as it holds the
-// transistors' nodes. The trim current is a table of (level, current, slope) knots joined by cubic
-// Hermite pieces, so gm_t follows the trim current.
+// transistors' nodes. The pair's current reaches the converter nodes pa and pb, which sit rz above
+// the integrator capacitors, so the loop has the integrator's zero. The trim current is a table of
+// (level, current, slope) knots joined by cubic Hermite pieces, so gm_t follows the trim current,
+// and it follows pa through the trim pole, measured at idle, 250 uA and 1 mA.
 module tia_ocl_va(outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss);
   inout outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss;
   electrical outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss;
-  electrical sa, sb, ma, mb;
+  electrical sa, sb, pa, pb, qa, qb, dq, ma, mb, la, lb;
   parameter real vin = 0.3;                       // input level of the block bench
   parameter real vi = 0.33;                       // integrator level at idle
   parameter real gmi = 500n from (0:inf);         // sense pair, difference current per volt
-  parameter real fs = 3M from (0:inf);            // sense pole
+  parameter real fs = 15M from (0:inf);           // sense pole
+  parameter real tzs = 0;                         // time constant of the pair's zero, lagging when positive
+  parameter real rz = 5k from (0:inf);            // integrator zero resistor, from pa to ia
   parameter real ci = 6p from (0:inf);            // integrator capacitance, each side
   parameter real go = 0 from [0:inf);             // integrator node conductance
   parameter real gcm = 1u from (0:inf);           // pull-downs per volt on the lower side
   parameter real dsel = 5m from (0:inf);          // width of the selector's soft minimum
+  parameter real fcm = 500k from (0:inf);         // pole of the pull-downs' gate
   parameter real tv0 = 0.33;
   parameter real ti0 = 10u from (0:inf);          // idle trim current
   parameter real tg0 = 2m from (0:inf);
@@ -163,12 +168,17 @@ module tia_ocl_va(outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss);
   parameter real tv5 = 0.57;
   parameter real ti5 = 2m from (0:inf);
   parameter real tg5 = 10m from (0:inf);
+  parameter real fg0 = 2M from (0:inf);           // trim pole at the idle current
+  parameter real fg2 = 3M from (0:inf);           // at 250 uA
+  parameter real fg4 = 4M from (0:inf);           // at 1 mA
   parameter real lam = 0 from [0:inf);            // trim output conductance per ampere
   parameter real gdt = 0 from [0:inf);            // trim output conductance at no current
   parameter real cd = 0 from [0:inf);             // trim drains at the input
-  parameter real cm = 0 from [0:inf);             // trim drains' Miller branch through the trim gate
+  parameter real cm = 0 from [0:inf);             // trim drains' Miller branch through the gate low-pass
   parameter real rm = 10k from (0:inf);
-  real vlow, ipull, trima, trimb, enable, difference;
+  parameter real cl = 0 from [0:inf);             // monitor's level diodes into the copy cascodes' gates
+  parameter real rl = 10k from (0:inf);
+  real vlow, ipull, ipair, trima, trimb, enable, difference;
 
   analog function real segment;
     input v, va, ia, ga, vb, ib, gb;
@@ -202,30 +212,62 @@ module tia_ocl_va(outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss);
     end
   endfunction
 
+  // linear in the trim current between the three measured levels, held beyond them
+  analog function real pole;
+    input i, i0, f0, i2, f2, i4, f4;
+    real i, i0, f0, i2, f2, i4, f4;
+    begin
+      if (i < i0)
+        pole = f0;
+      else if (i < i2)
+        pole = f0 + (f2 - f0) * (i - i0) / (i2 - i0);
+      else if (i < i4)
+        pole = f2 + (f4 - f2) * (i - i2) / (i4 - i2);
+      else
+        pole = f4;
+    end
+  endfunction
+
   analog begin
     // sense low-pass, which does not load the outputs
     I(sa, vss) <+ V(sa, vss) - V(outa, vss) + ddt(V(sa, vss)) / (`M_TWO_PI * fs);
     I(sb, vss) <+ V(sb, vss) - V(outb, vss) + ddt(V(sb, vss)) / (`M_TWO_PI * fs);
 
-    // integrator, with the pull-downs held by the lower side
-    vlow = 0.5 * (V(ia, vss) + V(ib, vss) - sqrt(V(ia, ib) * V(ia, ib) + dsel * dsel));
-    ipull = gcm * (vlow - vi + 0.5 * dsel);
-    I(ia, vss) <+ 0.5 * gmi * V(sa, sb) + go * (V(ia, vss) - vi) + ci * ddt(V(ia, vss)) + ipull;
-    I(ib, vss) <+ -0.5 * gmi * V(sa, sb) + go * (V(ib, vss) - vi) + ci * ddt(V(ib, vss)) + ipull;
+    // integrator: the pair into pa and pb, rz down to the capacitors
+    ipair = 0.5 * gmi * (V(sa, sb) - tzs * ddt(V(sa, sb)));
+    I(pa, vss) <+ ipair;
+    I(pb, vss) <+ -ipair;
+    I(pa, ia) <+ V(pa, ia) / rz;
+    I(pb, ib) <+ V(pb, ib) / rz;
+
+    // pull-downs, held by the lower converter gate through the pole of their own gate dq
+    vlow = 0.5 * (V(pa, vss) + V(pb, vss) - sqrt(V(pa, pb) * V(pa, pb) + dsel * dsel));
+    I(dq, vss) <+ 1n * (`M_TWO_PI * fcm * (V(dq, vss) - vlow) + ddt(V(dq, vss)));
+    ipull = gcm * (V(dq, vss) - vi + 0.5 * dsel);
+    I(ia, vss) <+ go * (V(ia, vss) - vi) + ci * ddt(V(ia, vss)) + ipull;
+    I(ib, vss) <+ go * (V(ib, vss) - vi) + ci * ddt(V(ib, vss)) + ipull;
 
     // low ocl_en shorts the integrator nodes
     enable = 0.5 * (1 + tanh((V(ocl_en, vss) - 0.5 * V(vdd, vss)) / 50m));
     I(ia, ib) <+ (1 - enable) * 1m * V(ia, ib);
 
-    // trim sinks
-    trima = trim(V(ia, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
-    trimb = trim(V(ib, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
+    // trim pole: qa and qb follow pa and pb, in volts of the table's level
+    trima = trim(V(qa, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
+    trimb = trim(V(qb, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
+    I(qa, vss) <+ 1n * (`M_TWO_PI * pole(trima, ti0, fg0, ti2, fg2, ti4, fg4) * V(qa, pa) + ddt(V(qa, vss)));
+    I(qb, vss) <+ 1n * (`M_TWO_PI * pole(trimb, ti0, fg0, ti2, fg2, ti4, fg4) * V(qb, pb) + ddt(V(qb, vss)));
+
+    // trim sinks and what else the loop hangs on the inputs
     I(ina, vss) <+ trima * (1 + lam * (V(ina, vss) - vin)) + gdt * (V(ina, vss) - vin) + cd * ddt(V(ina, vss));
     I(inb, vss) <+ trimb * (1 + lam * (V(inb, vss) - vin)) + gdt * (V(inb, vss) - vin) + cd * ddt(V(inb, vss));
     I(ina, ma) <+ V(ina, ma) / rm;
     I(inb, mb) <+ V(inb, mb) / rm;
     I(ma, vss) <+ cm * ddt(V(ma, vss));
     I(mb, vss) <+ cm * ddt(V(mb, vss));
+    I(ina, la) <+ V(ina, la) / rl;
+    I(inb, lb) <+ V(inb, lb) / rl;
+    I(la, vss) <+ cl * ddt(V(la, vss));
+    I(lb, vss) <+ cl * ddt(V(lb, vss));
 
     // monitor, a tenth of the trim difference whichever side carries it
     difference = trima - trimb;

@@ -1,6 +1,6 @@
 # Differential TIA on IHP SG13G2
 
-This IP is a differential transimpedance amplifier on IHP SG13G2, the first stage of a fiber-optic receiver. It turns the current of a photodiode with 2 pF on each input into a differential voltage with 60 dBΩ of transimpedance over more than 1 GHz, from a 1.08 to 1.32 V supply and from -40 to 105 °C. It is built from sg13_lv transistors, rppd resistors and cap_cmim capacitors, and a bench reference current of 100 µA sets every bias. An offset-cancellation loop inside the same cell nulls the average photocurrent of a photodiode on one input, and the mismatch offset, and reports that current at imon. The whole amplifier with its bias and the loop is drawn by script (doc/tia_layout.png) and takes 54,335 µm² (`signoff run signoff/tia_layout.toml` at commit e51c5fa).
+This IP is a differential transimpedance amplifier on IHP SG13G2, the first stage of a fiber-optic receiver. It turns the current of a photodiode with 2 pF on each input into a differential voltage with 60 dBΩ of transimpedance over more than 1 GHz, from a 1.08 to 1.32 V supply and from -40 to 105 °C. It is built from sg13_lv transistors, rppd resistors and cap_cmim capacitors, and a bench reference current of 100 µA sets every bias. An offset-cancellation loop inside the same cell nulls the average photocurrent of a photodiode on one input, and the mismatch offset, and reports that current at imon. The whole amplifier with its bias and the loop is drawn by script (doc/tia_layout.png) and takes 41,929 µm² (`signoff run signoff/tia_layout.toml` at commit a6f5bc8).
 
 Each half has three stages in one shunt-shunt loop. A common-gate input M1 takes the photodiode current, and a pMOS injection source M1P carries most of its bias current so that the load R1 can stay large. A cascoded common-source stage M2 follows. Its bleed source MP2 feeds the cascode source, so R2 alone loads x2 and the bleed keeps its VDS at 1.08 V. A source follower M3 drives the 250 Ω load. RF beside CF returns each output to its own input, and CF sets the phantom zero that gives the phase margin. The same loop sets the common mode. Every bias line is decoupled on chip.
 
@@ -17,7 +17,7 @@ Each half has three stages in one shunt-shunt loop. A common-gate input M1 takes
        |                                            |
        +---------------- RF || CF ---- fba ---------+   (fba tied to outa outside tia)
        |                                            |
-       +--[trim sink]--< tia_ocl: sense low-pass, integrator, selector >--+
+       +--[trim sink]--< tia_ocl: sense low-pass, integrator, converter, gate low-pass, selector >--+
                             (ocl_en, imon)
 
  side b mirrors side a; tia_bias turns iref into vggl, nsink, psrc, vcas, pbleed and nfol
@@ -32,7 +32,7 @@ Each half has three stages in one shunt-shunt loop. A common-gate input M1 takes
 | tia_gain | M2, M2C, MP2, R2 | vdd vss x1a x1b x2a x2b vcas pbleed |
 | tia_follower | M3, MB3 | vdd vss x2a x2b outa outb nfol |
 | tia_feedback | RF, CF | ina inb fba fbb vss |
-| tia_ocl | sense low-pass, integrator, converters, selector, trim sinks, monitor, enable | vdd vss outa outb ina inb ocl_en imon pocl |
+| tia_ocl | sense low-pass, integrator, cascoded converters, gate low-passes, selector, degenerated trim sinks, monitor, start-up aid, enable | vdd vss outa outb ina inb ocl_en imon pocl |
 
 The transimpedance is that of the reference paper, A0 = v_out,diff / i_input: the photodiode current enters ina and leaves inb, each input has its own 2 pF to ground, and Zt = (V(outa) - V(outb)) / i. A current into one input alone gives half the differential output, 6.02 dB less (56.1 dBΩ at tt, printed by the ac bench as zt_single_dbohm). A current into ina pulls outa down, since the common-gate input is followed by one inverting stage, so Zt as defined is negative and the rows take its magnitude. The noise row refers through the same Zt. fba and fbb are the output ends of RF and CF; every user ties them to outa and outb, and only the loop bench opens them.
 
