@@ -678,8 +678,10 @@ Start-up and the operating point
   loop's nodes and adds 1 TΩ from every node to ground. Without the shunts
   the DC solution still fell back to ngspice's transient point at one
   corner or another whenever the loop's sizes moved. With them the benches
-  run from their true points, except a few mismatch samples of the psrr
-  bench at corners other than tt (10 of 160 in the run above).
+  run from their true points. The shunt value matters: at 1 TΩ ss_cold failed
+  on the extracted tia, and at 100 GΩ on the schematic, so the harness uses
+  300 GΩ. In the sign-off run named in the README three of the 40 mismatch
+  samples of the yield bench still fall back, and this stays open.
 
   The note above that rejected a 13 kΩ bleed rested on such a fallback
   point. Rerun from the true point at ss_cold, the 13 kΩ bleed has both

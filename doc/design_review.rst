@@ -552,7 +552,8 @@ in the README for the rows on the extracted tia.
        which is not the equilibrium.
      - .nodeset on the loop's nodes and 1 TΩ shunts in the bench harness.
      - A sign-off run with no operating-point fallback note.
-     - open: 10 of 160 psrr mismatch samples away from tt still fall back
+     - open: 3 of the 40 yield samples still fall back in the sign-off
+       run named in the README; every other bench starts from its true point
    * - OL-7
      - low
      - Current drawn out of an input is balanced by the other side's sink,
