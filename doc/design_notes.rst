@@ -735,6 +735,13 @@ Run times
   transients state their step counts: ocl_settle about 2,200 steps on the
   extracted tia, ocl_startup about 2,000 on the schematic.
 
+  With the second trim path, .ci/run passed on a clean clone with an empty
+  HOME at commit bb758ab in 8 min 36 s on this 8-core machine, ending
+  SIGNOFF OPEN for signoff/tia.toml and SIGNOFF PASS for
+  signoff/tia_layout.toml, with 313 own tests passing and all four faults
+  caught. ocl_startup now runs two ramps on the schematic, about 2,000 and
+  4,000 steps at tmax 50 ns.
+
 Layout
   layout/tia_layout.py draws the whole tia from the kit's PCells and reads
   every size from the cells. The script computes each wire's coordinates
