@@ -56,7 +56,7 @@ xmconvert_diode_a_2 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng
 xmconvert_diode_a_3 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_diode_a_4 converter_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_decap_a vdd converter_a vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ; to vdd, so the mirror gate rides on the supply
-xmconvert_copy_a_1 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
+xmconvert_copy_a_1 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 ; as the diode, one to one
 xmconvert_copy_a_2 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_copy_a_3 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xmconvert_copy_a_4 feed_a converter_a vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
@@ -100,7 +100,7 @@ xrbleedb_4 bleedb_3 vss vss rppd w=1u l=25u
 
 * CASCODE LEVELS
 xmlevel_feed nlevel pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; one unit
-xmlevel_diode nlevel nlevel vss vss sg13_lv_nmos w=1u l=10u ng=1
+xmlevel_diode nlevel nlevel vss vss sg13_lv_nmos w=1u l=10u ng=1 ; long, a gate line for the small sinks below
 xmvon_feed von pocl vdd vdd sg13_lv_pmos w=4u l=10u ng=1 ; two units
 xmvon_upper von von von_mid vss sg13_lv_nmos w=2u l=10u ng=1 ; two VGS, about 0.8 V
 xmvon_lower von_mid von_mid vss vss sg13_lv_nmos w=2u l=10u ng=1
@@ -108,14 +108,14 @@ xmvon_decap_1 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1 ; corner near 100 kH
 xmvon_decap_2 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1
 xmvon_decap_3 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1
 xmvon_decap_4 vss von vss vss sg13_lv_nmos w=10u l=10u ng=1
-xmpcas_sink pcas nlevel vss vss sg13_lv_nmos w=1u l=10u ng=1
+xmpcas_sink pcas nlevel vss vss sg13_lv_nmos w=1u l=10u ng=1 ; one unit into the pcas diode
 xmpcas_diode pcas pcas vdd vdd sg13_lv_pmos w=1u l=28u ng=1 ; a VSG of about 0.7 V, over the copy's VSD and the cascode's VSG
-xmpcas_decap vdd pcas vdd vdd sg13_lv_pmos w=10u l=5u ng=1
+xmpcas_decap vdd pcas vdd vdd sg13_lv_pmos w=10u l=5u ng=1 ; to vdd, so pcas rides on the supply
 
 * GATE LOW-PASS
 * Each trim gate sits behind a low-pass of a few MHz, so that the feed's noise and the supply's
 * capacitive path stay out of the band.
-xrgatea ga gta vss rppd w=1u l=30u ; about 7.8 kohm
+xrgatea ga gta vss rppd w=1u l=30u ; about 7.8 kohm, a pole of a few MHz with the gate capacitors and the diode behind it
 xmgate_cap_a_1 vss gta vss vss sg13_lv_nmos w=10u l=8u ng=1 ; long, so it stays inverted down to the idle gate
 xmgate_cap_a_2 vss gta vss vss sg13_lv_nmos w=10u l=8u ng=1
 xmgate_cap_a_3 vss gta vss vss sg13_lv_nmos w=10u l=8u ng=1
@@ -128,7 +128,7 @@ xmgate_cap_b_3 vss gtb vss vss sg13_lv_nmos w=10u l=8u ng=1
 * Of ga and gb only the lower conducts against vq, so the common-mode
 * feedback holds the idle trim sink at the replica's current.
 xmselect_tail ctail pocl vdd vdd sg13_lv_pmos w=1u l=20u ng=1 ; twice xmtail, for a common-mode loop fast against the pull-downs' gates
-xmselect_a vss ga ctail vdd sg13_lv_pmos w=2u l=4u ng=1
+xmselect_a vss ga ctail vdd sg13_lv_pmos w=2u l=4u ng=1 ; small, since its n-well couples the supply into ga
 xmselect_b vss gb ctail vdd sg13_lv_pmos w=2u l=4u ng=1
 xmselect_q dq vq ctail vdd sg13_lv_pmos w=2u l=4u ng=1
 xmselect_diode dq dq vss vss sg13_lv_nmos w=3u l=15u ng=1 ; twice each pull-down on twice the pair's tail, so each sinks half that tail at balance and the whole at most
@@ -138,8 +138,8 @@ xmpull_b ib dq vss vss sg13_lv_nmos w=1.5u l=15u ng=1
 * QUIESCENT REPLICA
 xmq_feed vq pocl vdd vdd sg13_lv_pmos w=1u l=40u ng=1 ; an eighth of a unit, so the idle trim current and its mismatch stay small
 xmq_replica vq vq q_source vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; as xmgate_a
-xrq_deg q_source q_return vss rppd w=2u l=24.4u
-xmq_switch q_return von vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xrq_deg q_source q_return vss rppd w=2u l=24.4u ; as xrgate_dega
+xmq_switch q_return von vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; as xmgate_switch_a
 
 * TRIM SINKS
 xmtrima_1 ina gta tsa vss sg13_lv_nmos w=10u l=0.13u ng=1 ; short, for its high threshold: the idle gate stays above the integrator's sinks
@@ -192,9 +192,9 @@ xmswitchb_10 trb von vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 * While a converter carries under about a microampere, its sense copy loses to the sink and the
 * aid feeds its integrator node, so the loop does not wait on the pair's 35 nA after the ramp.
 xmstart_feed start_source pocl vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ; one unit, about 50 mV/us into C_i
-xmstart_sense_a start_a converter_a vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 ; a quarter of the converter diode
+xmstart_sense_a start_a converter_a vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 ; an eighth of the converter diode
 xmstart_sink_a start_a nlevel vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about half a unit
-xmstart_a ia start_a start_source vdd sg13_lv_pmos w=1u l=1u ng=1
+xmstart_a ia start_a start_source vdd sg13_lv_pmos w=1u l=1u ng=1 ; small, since it leaks into ia once off
 xmstart_sense_b start_b converter_b vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1
 xmstart_sink_b start_b nlevel vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 xmstart_b ib start_b start_source vdd sg13_lv_pmos w=1u l=1u ng=1

@@ -237,14 +237,15 @@ def test_knots_must_rise(tmp_path):
 # An ideal transimpedance closes the loop: each output is vout0 less Rt times
 # the net current into its input, which a 0 V source holds.
 RT = 1000.0
-DECK = """* offset loop with an ideal transimpedance
-.include params.inc
+MODULE = """.include params.inc
 vdd vdd 0 1.2
 nocl outa outb ina inb ia ib vdd imon vdd 0 tia_ocl_par
 vimon imon 0 0
 vina ina 0 {vin}
 vinb inb 0 {vin}
-houta outa mida vina {rt}
+"""
+DECK = """* offset loop with an ideal transimpedance
+""" + MODULE + """houta outa mida vina {rt}
 hout_b outb midb vinb {rt}
 vmida mida 0 0.25
 vmidb midb 0 0.25
@@ -299,13 +300,7 @@ def test_module_lower_corner_by_hand(tmp_path, osdi, light, knot):
 # Both integrator nodes held, as the block bench holds them, and the outputs driven apart: the trim
 # current at ina follows the pair's current through rz and the trim pole of the held level.
 HELD_DECK = """* offset loop with its integrator nodes held
-.include params.inc
-vdd vdd 0 1.2
-nocl outa outb ina inb ia ib vdd imon vdd 0 tia_ocl_par
-vimon imon 0 0
-vina ina 0 {vin}
-vinb inb 0 {vin}
-via ia 0 {level}
+""" + MODULE + """via ia 0 {level}
 vib ib 0 {idle}
 vouta outa 0 dc 0.25 ac 1
 voutb outb 0 dc 0.25 ac 1 180
