@@ -611,6 +611,12 @@ Supply rejection with light
     overlap, so it got 3.2 pF.
   - The selector's pMOS gates (10 by 4 µm) coupled the supply into the trim
     diode node through their n-well. They are now 2 by 4 µm.
+  - The first cascode gate for the converter was vggl, but vggl follows the
+    supply at 0.15 V/V and moved the converter by 18% per volt. von replaced
+    it.
+  - With a half-finger trim diode the converter carried 97 µA at 1 mA, and
+    the integrator node rose to 0.62 V at tt, 0.1 V under the pair's tail,
+    which left 5.3 mV of residual. The quarter-finger diode halves it.
 
 Noise with light
   The rise of the input density squared from dark is 0.19 to 0.25 of
