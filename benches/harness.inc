@@ -10,15 +10,20 @@ vmon_sense imon imon_load 0
 rmon imon_load 0 10k
 
 * OFFSET-LOOP STATE
-* The integrator's gain leaves the DC solution without a start, and ngspice's
-* transient fallback stops short of the true point, so every operating point
-* starts near it. The 300 Gohm shunts keep the nodes that source stepping
-* switches off from going singular, and carry 4 pA at most.
+* The integrator's gain leaves the DC solution without a start, so every
+* operating point starts near it. The 300 Gohm shunts keep the nodes that
+* source stepping switches off from going singular, and carry 4 pA at most.
 .option rshunt=3e11
 .nodeset v(xdut.xocl.ia)=0.45 v(xdut.xocl.ib)=0.45 v(xdut.xocl.pa)=0.45 v(xdut.xocl.pb)=0.45
 + v(xdut.xocl.ga)=0.3 v(xdut.xocl.gb)=0.3 v(xdut.xocl.gta)=0.3 v(xdut.xocl.gtb)=0.3
 
 .control
+* TRANSIENT OPERATING POINT
+* Where Newton and both steppings still fail (a few mismatch samples), the
+* transient operating point runs 1 ms instead of ngspice's 10 us, which settles
+* the offset loop from any start. Its log still reads as the fallback.
+optran 1 1 1 1u 1m 0
+
 * VRET
 * vret takes the output common mode of an operating point at full supply with
 * the loads lifted, before the deck's own analyses.

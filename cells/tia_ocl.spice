@@ -252,4 +252,5 @@ xmenable_invp enable_n ocl_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmenable_invn enable_n ocl_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmenable_shortn ia enable_n ib vss sg13_lv_nmos w=2u l=0.13u ng=1 ; low ocl_en puts both sinks at the idle current
 xmenable_shortp ia ocl_en ib vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmenable_gates gta enable_n gtb vss sg13_lv_nmos w=10u l=0.5u ng=1 ; one gate for both trim sinks, so their idle currents match as a pair; long, for its lower threshold over the gate level
 .ends tia_ocl

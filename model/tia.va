@@ -178,7 +178,7 @@ module tia_ocl_va(outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss);
   parameter real rm = 10k from (0:inf);
   parameter real cl = 0 from [0:inf);             // monitor's level diodes into the copy cascodes' gates
   parameter real rl = 10k from (0:inf);
-  real vlow, ipull, ipair, trima, trimb, enable, difference;
+  real vlow, ipull, ipair, trima, trimb, enable, tie, difference;
 
   analog function real segment;
     input v, va, ia, ga, vb, ib, gb;
@@ -251,11 +251,13 @@ module tia_ocl_va(outa, outb, ina, inb, ia, ib, ocl_en, imon, vdd, vss);
     enable = 0.5 * (1 + tanh((V(ocl_en, vss) - 0.5 * V(vdd, vss)) / 50m));
     I(ia, ib) <+ (1 - enable) * 1m * V(ia, ib);
 
-    // trim pole: qa and qb follow pa and pb, in volts of the table's level
+    // trim pole: qa and qb follow pa and pb, in volts of the table's level; low ocl_en ties the
+    // trim gates, so both follow the mean of pa and pb
+    tie = 0.5 * (1 - enable) * V(pa, pb);
     trima = trim(V(qa, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
     trimb = trim(V(qb, vss), tv0, ti0, tg0, tv1, ti1, tg1, tv2, ti2, tg2, tv3, ti3, tg3, tv4, ti4, tg4, tv5, ti5, tg5);
-    I(qa, vss) <+ 1n * (`M_TWO_PI * pole(trima, ti0, fg0, ti2, fg2, ti4, fg4) * V(qa, pa) + ddt(V(qa, vss)));
-    I(qb, vss) <+ 1n * (`M_TWO_PI * pole(trimb, ti0, fg0, ti2, fg2, ti4, fg4) * V(qb, pb) + ddt(V(qb, vss)));
+    I(qa, vss) <+ 1n * (`M_TWO_PI * pole(trima, ti0, fg0, ti2, fg2, ti4, fg4) * (V(qa, pa) + tie) + ddt(V(qa, vss)));
+    I(qb, vss) <+ 1n * (`M_TWO_PI * pole(trimb, ti0, fg0, ti2, fg2, ti4, fg4) * (V(qb, pb) - tie) + ddt(V(qb, vss)));
 
     // trim sinks and what else the loop hangs on the inputs
     I(ina, vss) <+ trima * (1 + lam * (V(ina, vss) - vin)) + gdt * (V(ina, vss) - vin) + cd * ddt(V(ina, vss));

@@ -334,6 +334,61 @@ def test_module_trim_from_sense_by_hand(tmp_path, osdi, knot):
     assert np.max(np.abs(trim / expected - 1)) < 1e-3
 
 
+# ENABLE OF THE VERILOG-A MODULE
+# The integrator nodes held apart, at the idle level and at the 1 mA knot: high ocl_en gives each
+# input the trim current of its own level, low ocl_en ties the trim gates and gives both one current.
+ENABLE_DECK = """* offset loop with its integrator nodes held apart
+.include params.inc
+vdd vdd 0 1.2
+nocl outa outb ina inb ia ib ocl_en imon vdd 0 tia_ocl_par
+vocl_en ocl_en 0 {enable}
+vimon imon 0 0
+vina ina 0 {vin}
+vinb inb 0 {vin}
+via ia 0 {level}
+vib ib 0 {idle}
+vouta outa 0 0.25
+voutb outb 0 0.25
+.control
+op
+let trim_a = -i(vina)
+let trim_b = -i(vinb)
+echo "trim_a = $&trim_a"
+echo "trim_b = $&trim_b"
+.endc
+.end
+"""
+
+
+def held_trims(folder, osdi, enable):
+    values = params.load(ROOT / "tests" / "cases" / "model_params.txt")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    params.write_models(values, folder / "params.inc", ["offset loop test"])
+    (folder / "run.sp").write_text(ENABLE_DECK.format(enable=enable, vin=values["ocl.vin"],
+                                                      level=values["ocl.tv4"], idle=values["ocl.vi"]))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=TIMEOUT_S)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output[-2000:]
+    found = dict(line.split(" = ") for line in output.splitlines() if line.startswith("trim_"))
+    assert set(found) == {"trim_a", "trim_b"}, output[-2000:]
+    return values, float(found["trim_a"]), float(found["trim_b"])
+
+
+def test_module_enable_high_trims_each_level(tmp_path, osdi):
+    values, trim_a, trim_b = held_trims(tmp_path, osdi, 1.2)
+    assert trim_a == pytest.approx(values["ocl.ti4"], rel=1e-3)
+    assert trim_b == pytest.approx(values["ocl.ti0"], rel=1e-3)
+
+
+def test_module_enable_low_ties_the_trims(tmp_path, osdi):
+    values, trim_a, trim_b = held_trims(tmp_path, osdi, 0.0)
+    assert trim_a == pytest.approx(trim_b, rel=1e-4)
+    assert values["ocl.ti0"] * 1.5 < trim_a < values["ocl.ti4"] / 1.5
+
+
 # START OF THE SCHEMATIC'S LOOP
 HARNESS = ("rla outa vret 250\n.nodeset v(xdut.xocl.ia)=0.45 v(xdut.xocl.pa)=0.45\n"
            "+ v(xdut.xocl.gta)=0.3\nvret vret 0 0\n+ 1\n")
