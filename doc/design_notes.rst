@@ -686,14 +686,33 @@ Start-up and the operating point
   corner or another whenever the loop's sizes moved. With them the benches
   run from their true points. The shunt value matters: at 1 TΩ ss_cold failed
   on the extracted tia, and at 100 GΩ on the schematic, so the harness uses
-  300 GΩ. In the sign-off run named in the README three of the 40 mismatch
-  samples of the yield bench still fall back, and this stays open.
+  300 GΩ. Where Newton and both steppings still fail, the harness has
+  ngspice run its transient operating point for 1 ms rather than 10 µs.
+  The short transient had left offset samples at ss_cold with both trim
+  sinks off, or 0.9 mV from their true point, while 1 ms gave the direct
+  solution's figures within 10 µV. In the sign-off run named in the README
+  three yield samples at tt and four offset samples at ss_cold still take
+  that path, and this stays open.
 
   The note above that rejected a 13 kΩ bleed rested on such a fallback
   point. Rerun from the true point at ss_cold, the 13 kΩ bleed has both
   converters on (34 µA dark), but it raises the converter to 89 µA and the
   integrator node to 0.70 V at 1 mA, 0.1 V under the pair's tail, so the
   26 kΩ bleed stays.
+
+Idle trim currents with the loop off
+  Once the offset row ran at every corner, it read 14.4 mV at ss_cold and
+  10.6 mV at ff_cold (40 samples), against 8.1 mV at tt. With ocl_en low
+  the integrator nodes were shorted, but each trim gate still came from its
+  own converter, pMOS copy and quarter-finger diode in weak inversion, so
+  the two idle currents spread from 6 to 47 µA at ss_cold and their
+  difference followed the offset. A 10 by 0.5 µm switch on enable_n now
+  ties gta to gtb in that state (L 0.5 µm for its lower threshold at the
+  0.43 V gate of ss_cold). The row reads 4.96 to 7.68 mV over the corners
+  in the sign-off run named in the README, 7.08 mV at ss_cold. The two idle
+  currents of a sample now differ by 7% (one sigma over the 40 samples at
+  ss_cold, read from the drops on the degeneration resistors). The switch
+  fits in an existing loop row, and the area is unchanged.
 
 Run times
   The first whole extracted run, ``signoff run signoff/tia.toml`` at commit

@@ -552,8 +552,9 @@ in the README for the rows on the extracted tia.
        which is not the equilibrium.
      - .nodeset on the loop's nodes and 1 TΩ shunts in the bench harness.
      - A sign-off run with no operating-point fallback note.
-     - open: 3 of the 40 yield samples still fall back in the sign-off
-       run named in the README; every other bench starts from its true point
+     - open: 3 yield samples at tt and 4 offset samples at ss_cold still
+       need the transient operating point, now run for 1 ms, in the
+       sign-off run named in the README
    * - OL-7
      - low
      - Current drawn out of an input is balanced by the other side's sink,
@@ -570,6 +571,13 @@ in the README for the rows on the extracted tia.
      - open after the third attempt: 12.9 and 17.0% low at 1 mA at 1.08 V,
        where 1 V on 10 kΩ leaves the output no room, and 11.2% high at
        25 µA at ff_cold
+   * - OL-9
+     - major
+     - With ocl_en low each trim gate had its own converter chain: 14.4 mV
+       no-trim offset at ss_cold.
+     - A switch ties both trim gates.
+     - offset and offset_cold rows.
+     - met in the README's sign-off run: 4.96 to 7.68 mV
    * - R5-1
      - major
      - Degenerating the sink alone cannot meet the noise budget, since the
