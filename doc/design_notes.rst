@@ -373,8 +373,13 @@ Input level following the passive corner
 
 Offset over 300 samples
   ``make offset300`` runs the offset bench at 300 mismatch samples at tt.
-  At commit dd64acb it gives a sigma of 6.76 mV and a mean of -0.02 mV,
-  against 5.45 mV over the 40 samples of the sign-off run.
+  At commit dd64acb it gave a sigma of 6.76 mV and a mean of -0.02 mV,
+  against 5.45 mV over the 40 samples of the sign-off run. With the trim
+  gates tied at ocl_en low, the same 300 samples at commit 58d894b (the
+  datasheet's histogram, ``signoff sim`` through doc/datasheet_plots.py)
+  give 6.82 mV and 0.16 mV, against 6.31 mV over the 40 samples of the
+  sign-off run named in the README. The cold corners were not run at 300
+  samples.
 
 Stretch bandwidth
   The bandwidth is about sqrt((1+T0)·f_in·f2) and reads 1.25 GHz at ss_hot.
