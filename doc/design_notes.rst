@@ -772,6 +772,12 @@ Run times
   caught. ocl_startup now runs two ramps on the schematic, about 2,000 and
   4,000 steps at tmax 50 ns.
 
+  With the offset row at all five corners (160 more mismatch runs) and the
+  1 ms transient operating point, .ci/run passed on a clean clone with an
+  empty HOME at commit fcee0be in 13 min 20 s on this 8-core machine, with
+  315 own tests passing, SIGNOFF OPEN for signoff/tia.toml (its spec check
+  616 s) and SIGNOFF PASS for signoff/tia_layout.toml.
+
 Layout
   layout/tia_layout.py draws the whole tia from the kit's PCells and reads
   every size from the cells. The script computes each wire's coordinates
