@@ -382,13 +382,16 @@ Offset over 300 samples
   samples.
 
 Stretch bandwidth
-  The bandwidth is about sqrt((1+T0)·f_in·f2) and reads 1.25 GHz at ss_hot.
-  1.5 GHz there needs 1.44 times the product. Raising f_in by that much
-  takes about 1.44 times the input-stage current, whose noise grows with it,
-  to about 22 pA/√Hz against the limit of 20. Raising T0·f2 through a
-  smaller RF costs the transimpedance about 3 dB, against a limit that has
-  1 dB of room. Either way the stretch row costs a binding row, so it stays
-  unmet.
+  The bandwidth is about sqrt((1+T0)·f_in·f2). When this note was written
+  (commit cb0ad13) it read 1.25 GHz at ss_hot, and 1.5 GHz there needed 1.44
+  times the product. Raising f_in by that much takes about 1.44 times the
+  input-stage current, whose noise grows with it, to about 22 pA/√Hz against
+  the limit of 20. Raising T0·f2 through a smaller RF costs the
+  transimpedance about 3 dB, against a limit that has 1 dB of room. Either
+  way the stretch row costs a binding row, so it stays unmet. On the
+  extracted tia of the sign-off run at commit a9a62b9 it reads 1.10 GHz at
+  ss_hot and 1.45 GHz at ss_cold, so the step is now 1.85 times the product
+  and costs more than the estimates above.
 
 Model bench after the offset loop was added
   Once tia_bias carried pocl and tia carried ocl_en and imon, the model
