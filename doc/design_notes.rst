@@ -854,6 +854,17 @@ Loop layout failures
     nets ia, ib and dq found none once a vertical stood over a wider row.
     Each bias and loop vertical now stands over the narrowest devices that
     carry its net on a source or drain.
+  - The monitor cascodes are single fingers 40 µm wide, and the upper half
+    of each stood more than 20 µm from the tap under its row, against the
+    kit's latch-up rule LU.b (every part of N+ Activ within 20 µm of a
+    substrate tie). The kit's DRC deck flags only an N+ shape that no
+    tie's reach touches at all, so neither it nor the sign-off DRC showed
+    the miss. A row now puts a vertical substrate tie, one contact wide and
+    as tall as its tallest body, before the first nMOS body that the tap
+    can't reach (over 17.1 µm wide), and again before the next one whose
+    far edge lies more than 18 µm from the last tie. Its Metal1 joins the
+    tap's. Two ties stand in the monitor row, before the a1 and b1
+    cascodes, and the cell's outline is unchanged.
 
 Layout area
   With the new bias and the offset loop the cell is 140.2 by 277.2 µm

@@ -115,6 +115,22 @@ def framed(devices, ends=()):
     return ends[:half] + [None] + list(devices) + [None] + ends[half:]
 
 
+def tie_places(widths, tall, gap, tie_width, reach):
+    """Indices of the slots before which a substrate tie goes, so that every tall slot lies within
+    reach of a tie on its left: left to right, a tie stands just before the first tall slot whose
+    far edge the last tie can't reach."""
+    if len(widths) != len(tall):
+        raise ValueError(f"{len(widths)} slot widths for {len(tall)} slots")
+    places, tie_edge, x = [], None, 0.0
+    for index, (width, needs) in enumerate(zip(widths, tall)):
+        if needs and (tie_edge is None or x + width - tie_edge > reach):
+            places.append(index)
+            tie_edge = x + tie_width
+            x += tie_width + gap
+        x += width + gap
+    return places
+
+
 def mirror_order(nets):
     """Half a's nets, then the shared ones, then half b's in mirror order, so both halves see alike neighbours."""
     paired = sorted(net for net in nets if net.endswith("a") and net[:-1] + "b" in nets)

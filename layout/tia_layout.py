@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from tia_cells import Device, common_centroid, framed, group, interdigitate, microns, read_cells  # noqa: E402
 from tia_rows import (HEAD_FLOOR, STRING_GAP, TRACK_PITCH, Canvas, MosRow, NoTrack, NoTracks,  # noqa: E402
-                      ResistorRow, hwire, row_width, snap, stack, vertical, vwire)
+                      ResistorRow, hwire, row_width, snap, stack, tied, vertical, vwire)
 
 ROW_GAP = 0.6
 END_CLEARANCE = 0.6   # resistor ends' Metal3 verticals, centre to centre
@@ -458,12 +458,12 @@ def share_out(heads, singles):
 
 def devices_of(plan, ends, name):
     """A row's slots: its first array framed by dummies with the row's end devices outside them,
-    then its other arrays, each framed."""
+    then its other arrays, each framed, and substrate ties beside bodies too tall for the row's tap."""
     arrays, _ = plan[name]
     devices = framed(arrays[0], [dev for group_ in ends.get(name, []) for dev in group_])
     for array in arrays[1:]:
         devices += framed(array)
-    return devices
+    return tied(devices)
 
 
 def estimate(plan, ends, fixed_height=60.0, margin=16.0, row_height=5.0):

@@ -7,7 +7,7 @@ sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-from tia_cells import Device, microns, mirror_order  # noqa: E402
+from tia_cells import Device, microns, mirror_order, tie_places  # noqa: E402
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
@@ -30,6 +30,9 @@ DEVICE_GAP = 0.42
 STRING_GAP = 0.9   # rppd strings of unequal length: SalBlock, pSD and EXTBlock clear
 RPPD_END = 0.61    # an rppd's pSD and EXTBlock past its body, at each end
 HEAD_FLOOR = 1.0   # gate heads of narrower devices stand at least this high, so a track fits under them
+TAP_DROP = 0.9     # a row's tap ends this far under its bodies
+TIE_WIDTH = 0.3    # a vertical substrate tie: one column of contacts
+TIE_REACH = 18.0   # every part of an nMOS body this near a substrate tie; latch-up rule LU.b allows 20 um
 
 
 class NoRoom(RuntimeError):
@@ -191,7 +194,7 @@ def slot_lengths(devices):
     """Gate length of every slot; dummies come in pairs and each takes the length of the array it frames."""
     lengths, opening = [], True
     for index, item in enumerate(devices):
-        if item == "gap":
+        if item in ("gap", "tie"):
             lengths.append(None)
         elif item is None:
             side = devices[index + 1:] if opening else reversed(devices[:index])
@@ -207,16 +210,27 @@ def is_resistor(item):
 
 
 def slot_widths(devices):
-    """Width of every slot: a gap, a MOS finger with its source and drain, or an rppd on its side."""
+    """Width of every slot: a gap, a substrate tie, a MOS finger with its source and drain, or an rppd on its side."""
     widths = []
     for item, length in zip(devices, slot_lengths(devices)):
-        if length is None:
+        if item == "tie":
+            widths.append(TIE_WIDTH)
+        elif length is None:
             widths.append(1.0)
         elif is_resistor(item):
             widths.append(length + 2 * RPPD_END)
         else:
             widths.append(length + 0.68)
     return widths
+
+
+def tied(devices, gap=DEVICE_GAP):
+    """The slots with a vertical substrate tie within reach of every nMOS body that the row's tap
+    can't reach from below."""
+    tall = [isinstance(item, Device) and "nmos" in item.model and microns(item.w) + TAP_DROP > TIE_REACH
+            for item in devices]
+    places = set(tie_places(slot_widths(devices), tall, gap, TIE_WIDTH, TIE_REACH))
+    return [slot for index, item in enumerate(devices) for slot in (["tie", item] if index in places else [item])]
 
 
 def row_width(devices, gap=DEVICE_GAP):
@@ -229,7 +243,8 @@ class MosRow:
 
     An rppd in an nMOS row lies on its side, its width across the row, so that its two ends stand
     as strips like a MOS source and drain. Gate heads stand at least floor over the bodies: a row of
-    narrow devices raises it to fit more tracks under the heads."""
+    narrow devices raises it to fit more tracks under the heads. A tie slot is a substrate tie that
+    rises from the tap as high as the tallest body."""
 
     def __init__(self, canvas, name, devices, x_center, y, power, gap=DEVICE_GAP, mirrored=False, floor=HEAD_FLOOR,
                  gate_slots=None):
@@ -278,6 +293,8 @@ class MosRow:
         self.pins = []  # (net, x, y_top_of_body, kind) for every strip and gate
         self.top_of_bodies = 0
         for device, x, length in self.slots:
+            if device == "tie":
+                continue
             if is_resistor(device):
                 self.draw_resistor(device, x)
                 continue
@@ -401,7 +418,7 @@ class MosRow:
     def draw_tap(self):
         canvas = self.canvas
         length = self.x1 - self.x0 + 1.0
-        tap_y = self.y - 1.9
+        tap_y = self.y - TAP_DROP - 1.0
         if self.kind == "n":
             cell = canvas.pcell("ptap1", w=f"{length:.2f}u", l="1u")
         else:
@@ -413,6 +430,14 @@ class MosRow:
         while x < self.x1:
             canvas.via("Via1", x, self.tap.y)
             x += 1.5
+        # a tie rises from the tap beside the tallest bodies; Metal1 joins it to the tap's
+        bodies = max(microns(device.w) for device, _, _ in self.slots
+                     if isinstance(device, Device) and not is_resistor(device))
+        for device, x, _ in self.slots:
+            if device == "tie":
+                canvas.place(canvas.pcell("ptap1", w=f"{TIE_WIDTH:g}u", l=f"{TAP_DROP + bodies:.2f}u"), x,
+                             self.y - TAP_DROP)
+                canvas.box("Metal1", x + 0.07, tap_y + 0.5, x + TIE_WIDTH - 0.07, self.y - TAP_DROP + 0.3, rail)
         if self.kind == "p":
             canvas.box("pSD", self.x0 - 0.18, self.y - 0.3, self.x1 + 0.18, self.y + self.top_of_bodies + 0.3)
             canvas.box("NWell", self.x0 - 0.8, tap_y - 0.4, self.x1 + 0.8, self.y + self.top_of_bodies + 0.31)

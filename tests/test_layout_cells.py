@@ -6,7 +6,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
-from tia_cells import common_centroid, framed, group, interdigitate, microns, mirror_order, read_cells  # noqa: E402
+from tia_cells import (common_centroid, framed, group, interdigitate, microns, mirror_order, read_cells,  # noqa: E402
+                       tie_places)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -92,3 +93,32 @@ def test_mirror_order_is_symmetric_between_halves():
     swapped = [name[:-1] + {"a": "b", "b": "a"}[name[-1]] if name[:-1] in ("x1", "in") else name
                for name in reversed(order)]
     assert swapped == order
+
+
+# SUBSTRATE TIES
+# Slots 1 um wide with 0.5 um gaps, a 0.3 um tie and a reach of 10 um: after a tie before slot 0,
+# slot i ends 1.5 + 1.5 i past the tie's edge, so slot 5 is in reach (9.0) and slot 6 is not (10.5).
+def places(tall_slots, count=8):
+    return tie_places([1.0] * count, [index in tall_slots for index in range(count)], 0.5, 0.3, 10.0)
+
+
+def test_no_tie_without_tall_slots():
+    assert places([]) == []
+
+
+def test_tie_stands_before_the_first_tall_slot():
+    assert places([3]) == [3]
+
+
+def test_one_tie_serves_the_slots_in_its_reach():
+    assert places([0, 5]) == [0]
+
+
+def test_a_slot_out_of_reach_gets_its_own_tie():
+    assert places([0, 6]) == [0, 6]
+    assert places([0, 6, 7]) == [0, 6]
+
+
+def test_slot_widths_and_flags_must_agree():
+    with pytest.raises(ValueError):
+        tie_places([1.0, 1.0], [True], 0.5, 0.3, 10.0)
