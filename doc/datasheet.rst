@@ -7,8 +7,9 @@ least 60 dBΩ of transimpedance over more than 1 GHz, from a 1.08 to 1.32 V
 supply and from -40 to 105 °C. It uses sg13_lv transistors, rppd resistors
 and cap_cmim capacitors only, and one reference current of 100 µA sets every
 bias. The drawn cell, with the offset-cancellation loop, takes 41,929 µm²
-(the area row of ``signoff run signoff/tia.toml`` at commit a9a62b9; the
-figure below is from ``make layout`` at commit 58d894b, the same layout).
+(the area row of ``signoff run signoff/tia.toml`` at commit a9a62b9, and
+the same from ``signoff run signoff/tia_layout.toml`` at commit edad73a; the
+figure below is from ``make layout-png`` at commit edad73a).
 
 Each half is a common-gate input (M1, with pMOS current injection M1P and the
 load R1), a cascoded common-source stage (M2, M2C, R2, with the bleed source
