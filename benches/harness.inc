@@ -13,7 +13,9 @@ rmon imon_load 0 10k
 * The integrator's gain leaves the DC solution without a start, so every
 * operating point starts near it. The 300 Gohm shunts keep the nodes that
 * source stepping switches off from going singular, and carry 4 pA at most.
-.option rshunt=3e11
+* Dynamic gmin stepping takes steps of 3 rather than 10, which the
+* extracted tia needs at ss_cold.
+.option rshunt=3e11 gminfactor=3
 .nodeset v(xdut.xocl.ia)=0.45 v(xdut.xocl.ib)=0.45 v(xdut.xocl.pa)=0.45 v(xdut.xocl.pb)=0.45
 + v(xdut.xocl.ga)=0.3 v(xdut.xocl.gb)=0.3 v(xdut.xocl.gta)=0.3 v(xdut.xocl.gtb)=0.3
 

@@ -702,6 +702,14 @@ Start-up and the operating point
   three yield samples at tt and four offset samples at ss_cold still take
   that path, and this stays open.
 
+  Once the substrate ties were drawn (commit edad73a), the loop bench fell
+  back at ss_cold too. The extraction lists the same devices in another
+  order, and Newton from the same start took another path; the fallback
+  point gave the same margins. Dynamic gmin stepping now takes steps of 3
+  rather than ngspice's 10, and the loop bench at ss_cold solves directly,
+  with 78.25° differential and 115.76° common-mode margin as before
+  (``signoff sim signoff/tia.toml loop --corner ss_cold`` on both).
+
   The note above that rejected a 13 kΩ bleed rested on such a fallback
   point. Rerun from the true point at ss_cold, the 13 kΩ bleed has both
   converters on (34 µA dark), but it raises the converter to 89 µA and the
