@@ -1346,11 +1346,12 @@ Known limits
   is balanced by the other side's trim sink, but the common mode of both
   inputs falls with it, and M1 leaves saturation beyond about 100 µA. Only
   the connection with the anode on the input is served above 100 µA.
-- Seven mismatch samples (three of the yield bench at tt, four of the
-  offset bench at ss_cold) find no DC solution from the benches' start and
-  reach their operating point through a transient of 1 ms, which signoff
-  notes as ngspice's fallback. At other node shunts the same samples solve
-  directly to the same figures (within 0.0001 dB and 10 µV).
+- Seven mismatch samples (two of the yield bench at tt, five of the
+  offset bench at ss_cold, in the clean-clone CI run at commit 1ab51c2)
+  find no DC solution from the benches' start and reach their operating
+  point through a transient of 1 ms, which signoff notes as ngspice's
+  fallback. At other node shunts the same samples solve directly to the
+  same figures (within 0.0001 dB and 10 µV).
 - The extraction is capacitance only. No resistance or inductance of the
   wiring is simulated.
 - Not run: transient noise on transistors (ngspice's devices are silent in

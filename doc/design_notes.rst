@@ -708,7 +708,12 @@ Start-up and the operating point
   point gave the same margins. Dynamic gmin stepping now takes steps of 3
   rather than ngspice's 10, and the loop bench at ss_cold solves directly,
   with 78.25° differential and 115.76° common-mode margin as before
-  (``signoff sim signoff/tia.toml loop --corner ss_cold`` on both).
+  (``signoff sim signoff/tia.toml loop --corner ss_cold`` on both). In the
+  clean-clone CI run at commit 1ab51c2 seven mismatch samples still take
+  the fallback: yield samples 6 and 33 at tt and offset samples 8, 15, 24,
+  28 and 36 at ss_cold. Rerun from that run's decks with 100 GΩ shunts
+  (yield sample 6 with 3 TΩ), each solves directly to the same figures
+  within 0.0001 dB and 10 µV. The item stays open.
 
   The note above that rejected a 13 kΩ bleed rested on such a fallback
   point. Rerun from the true point at ss_cold, the 13 kΩ bleed has both

@@ -550,11 +550,12 @@ in the README for the rows on the extracted tia.
      - medium
      - The loop bench's DC solution fell back to ngspice's transient point,
        which is not the equilibrium.
-     - .nodeset on the loop's nodes and 1 TΩ shunts in the bench harness.
+     - .nodeset on the loop's nodes, 300 GΩ shunts and dynamic gmin steps
+       of 3 in the bench harness.
      - A sign-off run with no operating-point fallback note.
-     - open: 3 yield samples at tt and 4 offset samples at ss_cold still
+     - open: 2 yield samples at tt and 5 offset samples at ss_cold still
        need the transient operating point, now run for 1 ms, in the
-       sign-off run named in the README
+       clean-clone CI run at commit 1ab51c2
    * - OL-7
      - low
      - Current drawn out of an input is balanced by the other side's sink,
